@@ -1,0 +1,62 @@
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELLS := ids_inv_1 ids_tap_1
+RULES := rules/idle_spacer_rules.toml
+export PDK ?= ihp-sg13g2
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEFS := build/lef/ids_hv_site.lef $(CELLS:%=build/lef/%.lef)
+
+.DELETE_ON_ERROR:
+
+.PHONY: all netlists gds lef views test signoff clean
+
+all: $(PYTHON) netlists gds lef
+
+# PYTHON PACKAGES
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+netlists: $(NETLISTS)
+gds: $(GDS)
+lef: $(LEFS)
+
+# SCHEMATICS
+# xschem stops without a netlist when HOME has no .xschem. Runs started
+# together share temporary folder names, so each gets a TMPDIR of its own.
+# Exit 10 (open or undriven nets) still writes a netlist, which is deleted.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(HOME)/.xschem $(@D)
+	tmp=$$(mktemp -d) && \
+	TMPDIR=$$tmp xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' \
+	  --netlist_path $(@D) --netlist_filename $(@F) $< </dev/null; \
+	status=$$?; rm -rf $$tmp; test $$status -eq 0 && test -s $@ && ! grep -q 'IS MISSING' $@
+
+# LAYOUT
+build/gds/%.gds: layout/%.py layout/template.py layout/generate.py $(RULES) | $(PYTHON)
+	$(PYTHON) layout/generate.py $* $@
+
+# ABSTRACTS
+build/lef/ids_hv_site.lef: layout/write_site.py $(RULES) | $(PYTHON)
+	$(PYTHON) layout/write_site.py $@
+
+build/lef/%.lef: build/gds/%.gds verilog/%.v layout/write_lef.py | $(PYTHON)
+	$(PYTHON) layout/write_lef.py $< verilog/$*.v $@
+
+# Committed views are refreshed only on request, so signoff's rebuilt check
+# compares them with a fresh build.
+views: lef
+	cp $(LEFS) lef/
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/idle_spacer.toml
+
+clean:
+	rm -rf build

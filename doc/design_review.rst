@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan of ``idle_spacer`` was reviewed twice before the cells were drawn.
+The first review gave findings R1 to R11, and a second reading of the plan and the specification gave cases S1 to S3.
+Each row names the failing case, its severity, the fix, and the test or run that covers it.
+Where the part is not built yet, the row says so, and the part's pending row in ``signoff/pending`` stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A DIMS model that keeps only the output pair as state gives a different Y_T from the transistors after two input walks that reach the same inputs with different C-elements holding.
+     - high
+     - One state node for each C-element in the Liberty statetable and the Verilog model.
+     - Not built yet (``ids_xor2_1``, ``ids_fas_1``). Signoff ``logic`` on both cells and a test with both walks will cover it.
+   * - R2
+     - Signoff ``routed`` fails every row cell with devices that the block does not place.
+     - high
+     - The adder uses every row cell at each step.
+     - Not built yet (the adder). Signoff ``routed``.
+   * - R3
+     - Critical-charge bisection struck p+-only nodes downwards and ended at its bound with no outcome.
+     - high
+     - Polarity follows the struck junction; 1 fC to 1 pC in 8 log steps; no flip at 1 pC is reported as "> 1 pC".
+     - Not built yet (``qcrit_*`` benches). Test cases at both ends of the range and a non-converging case.
+   * - R4
+     - Critical-charge runs at 16 steps for every node and state exceed the CI budget many times over.
+     - high
+     - One bisection for each node, a screen at the least charge for the other states, adaptive time step, one session per cell and state.
+     - Not built yet. The stage times that ``.ci/run`` prints.
+   * - R5
+     - HR.DRAIN on output drains only passes a layout where two C-elements of opposite halves hold 0 about 1 um apart.
+     - medium-high
+     - HR.DRAIN applies between every drain of the true half and every drain of the false half.
+     - Not built yet (the hardening deck). Deck tests at 2.00 um and 1.99 um, and the fault entries.
+   * - R6
+     - Pins at 0.24 + 0.48k lie between the kit's Metal2 tracks at 0.48k and each blocks two tracks.
+     - medium
+     - Signal pins are Metal1 strips centred on x = 0.48k (``doc/template.md``).
+     - ``tests/test_template.py`` checks every LEF pin of every cell against the tracks. Signoff ``routed`` once the block exists.
+   * - R7
+     - A fill or tap cell without ThickGateOx leaves 0.42 um between its neighbours' ThickGateOx, under TGO.e.
+     - medium
+     - Every cell carries the template's ThickGateOx and NWell outline; ``ids_tap_1`` already does.
+     - Signoff ``abutment`` (passes for ``ids_inv_1`` with ``ids_tap_1``). Fill cells are not built yet.
+   * - R8
+     - A carry-in tied to data deadlocks the handshake at the first spacer.
+     - medium
+     - The carry-in is a dual-rail port that the environment cycles; tie cells drive only a version code.
+     - Not built yet (the adder and tie cells). A block test that no tie reaches a rail.
+   * - R9
+     - One fault entry cannot fail two checks, and one ``sequences`` bench reran every cell in each fault copy.
+     - medium
+     - One ``sequences_CELL`` and ``qcrit_CELL`` bench for each cell, and two fault entries for the rail swap.
+     - Not built yet. Signoff ``faults``.
+   * - R10
+     - Characterisation was counted at 24 core-minutes where 33 are needed.
+     - medium
+     - The budget carries the counted figure, and loads are swept inside one ngspice session.
+     - Not built yet (the characteriser). The stage times that ``.ci/run`` prints.
+   * - R11
+     - A supply sag to 1.5 V slows the logic only 2.6 times, and a count of operations cannot tell a stall from steady completion.
+     - low-medium
+     - VDD falls to 0.6 V and back, and the bench reports the lowest completing VDD, the longest gap, wrong results and operations after recovery.
+     - Not built yet (the ``sag`` bench).
+   * - S1
+     - In the adder, S0's minterm C(P0_F, CI_T) holds 0 while the carry-in is still spacer and every other output is valid. One strike flips it, S0_T rises, CD rises, and the user takes S0 = 1 before the carry-in arrives as 0.
+     - high
+     - None in the plan. A single flipped C-element that holds 0 gives legal data, and HR.DRAIN cannot help because only one node moves. The DIMS cells must be built so that one flip stalls rather than completes (for example two copies spaced apart and joined through C-elements), and the adder bench must strike holding nodes during partial arrival and allow no completed wrong result.
+     - Not built yet (``ids_xor2_1``, ``ids_fas_1``, the adder). The rule is held open under their pending rows.
+   * - S2
+     - The ``sequences`` and ``completion`` benches compare outputs only when all inputs are data or all are spacer, so a C-element that loses its 1 when one input returns to spacer (acting as an AND) passes both, and CD can fall while a sum bit still holds data.
+     - high
+     - Every single input change is a phase, compared with the model after it. The ``completion`` bench also measures CD falling against the last output reaching spacer and fails if CD falls first.
+     - Not built yet (the ``sequences_*`` and ``completion`` benches). Held open under their pending rows.
+   * - S3
+     - At step 5 the carry rails C1_T and C1_F come from two separate ``ids_th23_1`` cells, which the placer may abut with their drains about 1.2 um apart. The deck sees one output label per ring and finds no pair.
+     - medium
+     - The block's hardening run takes a list of rail pairs by instance and applies HR.DRAIN between cells, and the placement keeps the two cells at least HR.DRAIN apart.
+     - Not built yet (``ids_th23_1``, the step-5 adder, the hardening deck). Held open under their pending rows.

@@ -1,0 +1,43 @@
+import re
+import subprocess
+import sys
+
+import pytest
+
+from generate import CELLS, build
+from template import RULES, RuleError
+
+GENERATE = [sys.executable, str(RULES.parent.parent / "layout" / "generate.py")]
+
+
+def test_every_cell_builds():
+    assert CELLS == ["ids_inv_1", "ids_tap_1"]
+    for name in CELLS:
+        assert build(name).top.name == name
+
+
+def test_unknown_cell_is_refused_and_nothing_written(tmp_path):
+    out = tmp_path / "ids_nand9_1.gds"
+    run = subprocess.run([*GENERATE, "ids_nand9_1", str(out)], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "unknown cell 'ids_nand9_1'" in run.stderr
+    assert not out.exists()
+
+
+def test_missing_rule_is_refused_and_nothing_written(tmp_path):
+    table = tmp_path / "rules.toml"
+    text = RULES.read_text()
+    table.write_text(re.sub(r"\[kit\.cont_space\]\nrule = \"Cnt\.b\"\nvalue = 0\.18\n", "", text))
+    assert "cont_space" not in table.read_text()
+    out = tmp_path / "ids_inv_1.gds"
+    run = subprocess.run([*GENERATE, "ids_inv_1", str(out), "--rules", str(table)], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert f"{table}: no rule 'kit.cont_space'" in run.stderr
+    assert not out.exists()
+
+
+def test_missing_layer_is_refused(tmp_path):
+    table = tmp_path / "rules.toml"
+    table.write_text(RULES.read_text().replace("ThickGateOx = [44, 0]\n", ""))
+    with pytest.raises(RuleError, match="no layer 'ThickGateOx'"):
+        build("ids_tap_1", table)

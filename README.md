@@ -1,0 +1,37 @@
+# idle_spacer
+
+`idle_spacer` is a hardened cell library for self-timed dual-rail logic on IHP SG13G2.
+Every transistor is a thick-oxide `sg13_hv_nmos` or `sg13_hv_pmos` with L = 0.45 um, and the library runs at 3.3 V.
+Every NMOS lies in a closed ptap ring and every PMOS in a closed ntap ring, so a particle strike, a slow corner or a sagging supply shows up as a late or illegal code rather than a wrong result.
+Dual-rail signals carry the suffixes `_T` and `_F`; both rails low is the spacer, exactly one high is data, and both high is illegal.
+
+Cells are drawn on one template, the site `ids_hv` of 0.48 um by 7.98 um (`doc/template.md`).
+
+| cell | function | size (um) |
+|---|---|---|
+| `ids_inv_1` | Y = !A | 2.40 by 7.98 |
+| `ids_tap_1` | ties the NWell to VDD and the substrate to VSS | 0.96 by 7.98 |
+
+The C-elements, DIMS and threshold cells, the completion detector and the 4-bit adder follow; `signoff/pending` lists every part not built yet.
+
+## Flow of one cell
+
+- `xschem/CELL.sch` is the schematic, and its batch netlist `build/netlist/CELL.spice` is the LVS reference.
+- `layout/CELL.py` draws the cell with `klayout.db` from the numbers in `rules/idle_spacer_rules.toml` and writes `build/gds/CELL.gds`.
+- `layout/write_lef.py` writes the LEF abstract from the GDS. The committed copies in `lef/` are refreshed with `make views` and compared with fresh ones by signoff.
+- `verilog/CELL.v` is the functional model.
+
+## Set-up on a fresh machine
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, KLayout, Magic, Netgen, ngspice and `signoff` on the PATH, and Python 3.11.
+The first `make` puts the pinned Python packages of `requirements.txt` into `build/venv`.
+
+```
+make          # builds the library: netlists, GDS and LEF under build/
+make test     # runs the tests
+```
+
+`signoff run signoff/idle_spacer.toml` (or `make signoff`) judges what was built.
+Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, each row with its reason, and no release is cut while that list holds a row.
+CI (`.ci/run`) runs both commands above and then `signoff run` on a clean clone, and prints the pending list and the time of each stage.
