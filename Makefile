@@ -2,7 +2,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CELLS := ids_inv_1 ids_tap_1
 RULES := rules/idle_spacer_rules.toml
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
