@@ -10,7 +10,7 @@ LEFS := build/lef/ids_hv_site.lef $(CELLS:%=build/lef/%.lef)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists gds lef views test signoff clean
+.PHONY: all netlists gds lef views hardening test signoff clean
 
 all: $(PYTHON) netlists gds lef
 
@@ -52,8 +52,15 @@ build/lef/%.lef: build/gds/%.gds verilog/%.v layout/write_lef.py | $(PYTHON)
 views: lef
 	cp $(LEFS) lef/
 
+# HARDENING RULES
+# The GDS files are not prerequisites here: a missing one must fail the run,
+# and a damaged copy must be checked as it is.
+hardening:
+	$(PYTHON) rules/hardening.py $(GDS)
+
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) hardening
 
 signoff: all
 	signoff run signoff/idle_spacer.toml

@@ -38,8 +38,8 @@ Where the part is not built yet, the row says so, and the part's pending row in 
    * - R5
      - HR.DRAIN on output drains only passes a layout where two C-elements of opposite halves hold 0 about 1 um apart.
      - medium-high
-     - HR.DRAIN applies between every drain of the true half and every drain of the false half.
-     - Not built yet (the hardening deck). Deck tests at 2.00 um and 1.99 um, and the fault entries.
+     - HR.DRAIN applies between every drain (every source and drain diffusion) of the true half and every drain of the false half, and each hardening fault names the rule it must trip.
+     - ``rules/hardening.lydrc`` with its cases in ``tests/test_hardening.py``: drains of opposite halves at 2.00 um pass and at 1.99 um fail with HR.DRAIN alone, with the true half on either side. The fault ``ring_segment_removed`` must fail ``make hardening`` with HR.RING.n. The drain fault comes with ``ids_xor2_1``, which is not built yet.
    * - R6
      - Pins at 0.24 + 0.48k lie between the kit's Metal2 tracks at 0.48k and each blocks two tracks.
      - medium
@@ -81,7 +81,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - Every single input change is a phase, compared with the model after it. The ``completion`` bench also measures CD falling against the last output reaching spacer and fails if CD falls first.
      - Not built yet (the ``sequences_*`` and ``completion`` benches). Held open under their pending rows.
    * - S3
-     - At step 5 the carry rails C1_T and C1_F come from two separate ``ids_th23_1`` cells, which the placer may abut with their drains about 1.2 um apart. The deck sees one output label per ring and finds no pair.
+     - At step 5 the carry rails C1_T and C1_F come from two separate ``ids_th23_1`` cells, which the placer may abut with their drains about 1.2 um apart. The hardening deck takes a half's side from the output label inside its own ring pair, so it sees no pair between two cells and passes.
      - medium
      - The block's hardening run takes a list of rail pairs by instance and applies HR.DRAIN between cells, and the placement keeps the two cells at least HR.DRAIN apart.
-     - Not built yet (``ids_th23_1``, the step-5 adder, the hardening deck). Held open under their pending rows.
+     - Still open. The deck checks halves inside one cell only, and ``ids_th23_1`` and the step-5 adder are not built yet. Held open under their pending rows.

@@ -105,7 +105,7 @@ class Cell:
         """A closed tap ring on Activ. Its side walls lie inside the cell and merge
         with a neighbour's, and a wall on a rail straddles the cell edge, so the
         mirrored row's wall and rail contacts land on the same shapes."""
-        wall = self.rules["template.ring_width"]
+        wall = self.rules["hardening.ring_width"]
         outer = db.Region(db.Box(0, self.um(bottom), self.um(self.width), self.um(top)))
         hole = db.Region(db.Box(self.um(wall), self.um(bottom + wall),
                                 self.um(self.width - wall), self.um(top - wall)))
@@ -122,7 +122,7 @@ class Cell:
     def frame(self, has_nmos):
         """Rails, both rings, pSD, NWell and ThickGateOx, the same in every cell."""
         rules, width, height = self.rules, self.width, self.height
-        wall = rules["template.ring_width"]
+        wall = rules["hardening.ring_width"]
         ptap_top, ntap_bottom = rules["template.ptap_ring_top"], rules["template.ntap_ring_bottom"]
         self.rails()
 
