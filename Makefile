@@ -7,12 +7,14 @@ export PDK := ihp-sg13g2
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := build/lef/ids_hv_site.lef $(CELLS:%=build/lef/%.lef)
+LIBS := build/lib/idle_spacer_tt_3p30V_25C.lib build/lib/idle_spacer_ss_3p00V_125C.lib
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists gds lef views hardening test signoff clean
+.PHONY: all netlists gds lef extracted lib verilog views datasheets hardening test signoff clean
 
-all: $(PYTHON) netlists gds lef
+all: $(PYTHON) netlists gds lef lib verilog
 
 # PYTHON PACKAGES
 $(VENV)/bin/python: requirements.txt
@@ -23,6 +25,9 @@ $(VENV)/bin/python: requirements.txt
 netlists: $(NETLISTS)
 gds: $(GDS)
 lef: $(LEFS)
+extracted: build/extracted/cells.stamp
+lib: $(LIBS)
+verilog: $(VERILOG)
 
 # SCHEMATICS
 # xschem stops without a netlist when HOME has no .xschem. Runs started
@@ -47,10 +52,30 @@ build/lef/ids_hv_site.lef: layout/write_site.py $(RULES) | $(PYTHON)
 build/lef/%.lef: build/gds/%.gds verilog/%.v layout/write_lef.py | $(PYTHON)
 	$(PYTHON) layout/write_lef.py $< verilog/$*.v $@
 
+# EXTRACTION AND CHARACTERISATION
+# The characteriser works on the very netlists that signoff simulates.
+build/extracted/cells.stamp: $(GDS) $(NETLISTS) $(LEFS)
+	signoff extract signoff/idle_spacer.toml $(CELLS)
+	@touch $@
+
+$(LIBS) &: build/extracted/cells.stamp $(wildcard char/*.py) | $(PYTHON)
+	$(PYTHON) char/characterise.py --out build/lib --runs build/char
+
+build/verilog/%.v: verilog/%.v build/lib/idle_spacer_tt_3p30V_25C.lib char/verilog_delays.py char/liberty.py | $(PYTHON)
+	$(PYTHON) char/verilog_delays.py $< build/lib/idle_spacer_tt_3p30V_25C.lib $@
+
+# COMMITTED VIEWS
 # Committed views are refreshed only on request, so signoff's rebuilt check
-# compares them with a fresh build.
-views: lef
+# compares them with a fresh build. Datasheets are written from the committed
+# Liberty.
+views: lef lib verilog
 	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+	$(MAKE) datasheets
+
+datasheets: | $(PYTHON)
+	$(PYTHON) char/datasheet.py --out doc/datasheets
 
 # HARDENING RULES
 # The GDS files are not prerequisites here: a missing one must fail the run,

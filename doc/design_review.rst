@@ -63,8 +63,8 @@ Where the part is not built yet, the row says so, and the part's pending row in 
    * - R10
      - Characterisation was counted at 24 core-minutes where 33 are needed.
      - medium
-     - The budget carries the counted figure, and loads are swept inside one ngspice session.
-     - Not built yet (the characteriser). The stage times that ``.ci/run`` prints.
+     - The budget carries the counted figure. Each ngspice session sweeps the five loads of one slew and measures both input edges, so the models are set up once for 10 edges.
+     - ``char/characterise.py`` prints its run count and time for each corner, and ``.ci/run`` prints the stage times. The count is checked again as cells are added.
    * - R11
      - A supply sag to 1.5 V slows the logic only 2.6 times, and a count of operations cannot tell a stall from steady completion.
      - low-medium

@@ -18,8 +18,13 @@ The C-elements, DIMS and threshold cells, the completion detector and the 4-bit 
 
 - `xschem/CELL.sch` is the schematic, and its batch netlist `build/netlist/CELL.spice` is the LVS reference.
 - `layout/CELL.py` draws the cell with `klayout.db` from the numbers in `rules/idle_spacer_rules.toml` and writes `build/gds/CELL.gds`.
-- `layout/write_lef.py` writes the LEF abstract from the GDS. The committed copies in `lef/` are refreshed with `make views` and compared with fresh ones by signoff.
-- `verilog/CELL.v` is the functional model.
+- `layout/write_lef.py` writes the LEF abstract from the GDS.
+- `signoff extract` writes the extracted netlist, and `char/characterise.py` runs ngspice on it and writes the Liberty of each corner (`doc/characterisation.md`).
+- `verilog/CELL.v` is the functional model, whose `specify` block `char/verilog_delays.py` writes from the tt Liberty.
+- `char/datasheet.py` writes the one-page datasheets in `doc/datasheets/`.
+- `rules/hardening.lydrc` holds every cell to the project's own hardening rules (`make hardening`).
+
+The committed LEF, Liberty and Verilog views are refreshed from `build/` with `make views`, which also rewrites the datasheets, and signoff compares them with a fresh build.
 
 ## Set-up on a fresh machine
 
@@ -28,7 +33,7 @@ The first `make` puts the pinned Python packages of `requirements.txt` into `bui
 
 ```
 make          # builds the library: netlists, GDS and LEF under build/
-make test     # runs the tests
+make test     # runs the tests and the hardening deck
 ```
 
 `signoff run signoff/idle_spacer.toml` (or `make signoff`) judges what was built.

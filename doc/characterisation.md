@@ -1,0 +1,49 @@
+# Characterisation
+
+The Liberty files `lib/idle_spacer_tt_3p30V_25C.lib` and `lib/idle_spacer_ss_3p00V_125C.lib` are written by `char/characterise.py` from ngspice 45 runs on the netlists that `signoff extract` writes (`build/extracted/CELL.spice`).
+These are the netlists that signoff simulates again in its `arcs` check, so both see the same devices and wiring capacitance.
+The models are the kit's `cornerMOShv.lib`, section `mos_tt` at 3.3 V and 25 C, and `mos_ss` at 3.0 V and 125 C.
+
+## Method
+
+Each ngspice session covers one input pin of one cell in one side state at one input slew.
+The input rises and then falls, each edge followed by 10 ns for the outputs to settle, and the session repeats the transient for each of the five loads (`alter` of the load capacitor), so the models are set up once for 10 measured edges.
+Waveforms are written with `wrdata` and measured in Python (`char/measure.py`).
+
+| quantity | definition |
+|---|---|
+| delay | input at 50 % of VDD to output at 50 % of VDD; a slow input can leave it negative |
+| slew | output between 20 % and 80 % of VDD |
+| input edge | a straight ramp from rail to rail lasting slew / 0.6 |
+| pin capacitance | charge delivered by the input source over one edge, divided by VDD, at the smallest slew and load |
+| internal energy | energy from VDD over the edge's window, less the leakage of the state that follows it, and less C VDD^2 of the load when the output rises |
+| leakage | power from every source at the DC operating point, for each input vector |
+
+An output that has not settled within 10 % of its rail before the next edge, a threshold that is never crossed, a failed or non-converging ngspice run, or a missing netlist stops the characteriser with the cell, corner and point.
+The Liberty of a corner is written only when every run of that corner has been measured, and any older file of that corner is removed first.
+
+A cell whose output follows an input in more than one state of its other inputs is run in each of those side states.
+Every table entry takes the slowest side state at that entry (`measure.slowest`), which is the state that signoff's `arcs` check compares a delay with.
+
+## Table indices
+
+| index | values | reason |
+|---|---|---|
+| input slew (ns) | 0.03, 0.1, 0.3, 1, 3 | from the fastest edge the cells make (about 30 ps at 2 fF at tt) to beyond the slowest (the inverter makes 1.5 ns at 200 fF at ss, and stacked devices are slower) |
+| load (pF) | 0.002, 0.008, 0.025, 0.07, 0.2 | from one input pin of the library (4 fF to 10 fF) to about twenty pins and a long wire |
+
+Both indices step by about a factor of three, so the tables bend gently between entries.
+The largest load is each output's `max_capacitance`, and the largest slew each input's `max_transition`.
+
+## Runs
+
+Every run has its own folder under `build/char/CORNER/CELL/`, holding the deck, the netlist, the `.spiceinit` and a `run.sh`, so that any run can be repeated alone.
+Runs are spread over one worker for each core, and each ngspice run uses one thread.
+
+For `ids_inv_1` and `ids_tap_1` a corner takes 7 runs: 5 slews of the inverter's input and one leakage run for each cell.
+On this machine (8 cores) `make lib` took 2.2 s at tt and 2.5 s at ss.
+
+## Verilog delays and datasheets
+
+`char/verilog_delays.py` writes the `specify` block of each model from the tt Liberty, at the second slew (0.1 ns) and the second load (8 fF), and names that entry beside each delay.
+`char/datasheet.py` writes `doc/datasheets/CELL.md` from the committed Liberty at the same slew and load, and places the nearest kit cell beside ours, read from the kit's typical Liberty (1.20 V, 25 C).
