@@ -73,11 +73,16 @@ def test_garbled_lef_fails(tmp_path):
 def rail_contact_faults(gds):
     layout = db.Layout()
     layout.read(str(gds))
+    return rail_contact_faults_of(layout)
+
+
+def rail_contact_faults_of(layout):
     cell = layout.top_cell()
     contacts = db.Region(cell.shapes(layout.layer(*RULES.layer("Cont"))))
     faults, count = [], 0
     for edge in (0, RULES["template.height"]):
-        rail = db.Box(0, round((edge - 0.24) * 1000), round(cell.bbox().width()), round((edge + 0.24) * 1000))
+        half = RULES["template.rail_width"] / 2
+        rail = db.Box(cell.bbox().left, round((edge - half) * 1000), cell.bbox().right, round((edge + half) * 1000))
         for box in (contacts & db.Region(rail)).each():
             count += 1
             centre = box.bbox().center().x / 1000
@@ -100,3 +105,14 @@ def test_gds_matches_committed_size(cell):
     boundary = db.Region(layout.top_cell().shapes(layout.layer(*RULES.layer("prBoundary")))).bbox()
     macro = read_macro(ROOT / f"lef/{cell}.lef")
     assert (boundary.width() / 1000, boundary.height() / 1000) == (macro["width"], macro["height"])
+
+
+def test_rail_contact_off_the_site_centres_is_found():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    contacts = cell.shapes(layout.layer(*RULES.layer("Cont")))
+    contacts.insert(db.Box(160, -80, 320, 80))
+    assert rail_contact_faults_of(layout) == ([], 1)
+    contacts.insert(db.Box(645, -80, 805, 80))
+    assert rail_contact_faults_of(layout) == (["rail contact at x = 0.725"], 2)
