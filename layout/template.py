@@ -1,25 +1,20 @@
 import math
-import tomllib
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
-RULES = Path(__file__).resolve().parent.parent / "rules" / "idle_spacer_rules.toml"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rules"))
+import table  # noqa: E402
 
-
-class RuleError(Exception):
-    pass
+RULES = table.TABLE
+RuleError = table.TableError
 
 
 class Rules:
     def __init__(self, path=RULES):
         self.path = Path(path)
-        try:
-            self.table = tomllib.loads(self.path.read_text())
-        except FileNotFoundError:
-            raise RuleError(f"{self.path}: the rule table is missing")
-        except tomllib.TOMLDecodeError as error:
-            raise RuleError(f"{self.path}: the rule table cannot be read ({error})")
+        self.table = table.read(self.path)
 
     def __getitem__(self, key):
         section, _, name = key.partition(".")

@@ -2,15 +2,11 @@ import argparse
 import json
 import os
 import sys
-import tomllib
 from pathlib import Path
 
-TABLE = Path(__file__).resolve().parent / "idle_spacer_rules.toml"
+from table import TABLE, TableError, read
+
 DECK_VALUES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-
-
-class TableError(Exception):
-    pass
 
 
 def kit_values(kit):
@@ -24,13 +20,7 @@ def kit_values(kit):
 
 
 def table_rules(table):
-    try:
-        data = tomllib.loads(Path(table).read_text())
-    except FileNotFoundError:
-        raise TableError(f"{table}: the rule table is missing")
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{table}: the rule table cannot be read ({error})")
-    rules = data.get("kit")
+    rules = read(table).get("kit")
     if not isinstance(rules, dict) or not rules:
         raise TableError(f"{table}: the rule table has no [kit.*] rules")
     for name, entry in rules.items():

@@ -5,9 +5,6 @@
  <interpreter>dsl</interpreter>
  <dsl-interpreter-name>drc-dsl-xml</dsl-interpreter-name>
  <text><![CDATA[
-# Run: klayout -b -r rules/hardening.lydrc -rd input=CELL.gds -rd report=CELL.lyrdb
-#      -rd rules=rules/idle_spacer_rules.toml
-
 # RULE TABLE
 # Only the two sections read here are parsed. The make target has already read
 # the whole table with a TOML parser, so a garbled table never gets this far.

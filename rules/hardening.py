@@ -3,13 +3,15 @@ import datetime
 import subprocess
 import sys
 import time
-import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "rules" / "hardening.lydrc"
-TABLE = ROOT / "rules" / "idle_spacer_rules.toml"
+TABLE = table.TABLE
 RULES = {"ring_nmos": "HR.RING.n", "ring_pmos": "HR.RING.p", "ring_width": "HR.RING.w", "drain_spacing": "HR.DRAIN"}
 CATEGORIES = ["HR.RING.n", "HR.RING.p", "HR.RING.w", "HR.DRAIN.half", "HR.DRAIN"]
 FINISHED = "hardening deck finished"
@@ -19,21 +21,18 @@ class HardeningError(Exception):
     pass
 
 
-def check_table(table):
+def check_table(path):
     try:
-        data = tomllib.loads(Path(table).read_text())
-    except FileNotFoundError:
-        raise HardeningError(f"{table}: the rule table is missing")
-    except tomllib.TOMLDecodeError as error:
-        raise HardeningError(f"{table}: the rule table cannot be read ({error})")
-    rules = data.get("hardening", {})
+        rules = table.read(path).get("hardening", {})
+    except table.TableError as error:
+        raise HardeningError(str(error))
     for name, rule in RULES.items():
         entry = rules.get(name)
         if not isinstance(entry, dict) or entry.get("rule") != rule or "value" not in entry:
-            raise HardeningError(f"{table}: no hardening.{name} with rule = \"{rule}\" and a value")
+            raise HardeningError(f"{path}: no hardening.{name} with rule = \"{rule}\" and a value")
     for name in ("ring_width", "drain_spacing"):
         if not isinstance(rules[name]["value"], (int, float)) or rules[name]["value"] <= 0:
-            raise HardeningError(f"{table}: hardening.{name} needs a positive number")
+            raise HardeningError(f"{path}: hardening.{name} needs a positive number")
 
 
 def read_report(report):
@@ -57,19 +56,19 @@ def read_report(report):
     return counts
 
 
-def run_deck(gds, report, table=TABLE):
+def run_deck(gds, report, rules=TABLE):
     """Markers by rule for one GDS, and the deck's run time in seconds."""
-    check_table(table)
+    check_table(rules)
     if not Path(gds).is_file():
         raise HardeningError(f"{gds}: the GDS is missing")
     # KLayout takes a relative report path from the input's folder, and a report
     # it cannot save is only printed, so every path is made absolute here.
-    gds, report, table = Path(gds).resolve(), Path(report).resolve(), Path(table).resolve()
+    gds, report, rules = Path(gds).resolve(), Path(report).resolve(), Path(rules).resolve()
     report.parent.mkdir(parents=True, exist_ok=True)
     report.unlink(missing_ok=True)
     started = time.monotonic()
     run = subprocess.run(["klayout", "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd", f"report={report}",
-                          "-rd", f"rules={table}"], capture_output=True, text=True)
+                          "-rd", f"rules={rules}"], capture_output=True, text=True)
     seconds = time.monotonic() - started
     if run.returncode != 0 or FINISHED not in run.stdout:
         last = (run.stderr.strip() or run.stdout.strip() or "no output").splitlines()[0]

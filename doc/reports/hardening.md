@@ -1,9 +1,9 @@
 # Hardening rules
 
 Markers of `rules/hardening.lydrc` on every cell, written by `rules/hardening.py`.
-Run: `make hardening` at 27b757f-dirty, KLayout 0.30.8, 2026-12-19 21:53 UTC.
+Run: `make hardening` at 6db663c-dirty, KLayout 0.30.8, 2026-12-19 22:05 UTC.
 
 | cell | HR.RING.n | HR.RING.p | HR.RING.w | HR.DRAIN.half | HR.DRAIN | deck time (s) |
 |---|---|---|---|---|---|---|
-| `ids_inv_1` | 0 | 0 | 0 | 0 | 0 | 3.9 |
-| `ids_tap_1` | 0 | 0 | 0 | 0 | 0 | 3.6 |
+| `ids_inv_1` | 0 | 0 | 0 | 0 | 0 | 3.4 |
+| `ids_tap_1` | 0 | 0 | 0 | 0 | 0 | 3.0 |
