@@ -5,7 +5,7 @@
    slew / 0.6. Each entry of a cell with side inputs is that of its slowest side state.
    Internal energy is the supply's less leakage, and less the load's C VDD^2 on a rising output. */
 library (idle_spacer_tt_3p30V_25C) {
-  comment : "ngspice runs of char/characterise.py at 3ae5e39-dirty";
+  comment : "ngspice runs of char/characterise.py at 0c104c2";
   date : "2026-12-19";
   delay_model : table_lookup;
   time_unit : "1ns";
