@@ -41,7 +41,14 @@ Every run has its own folder under `build/char/CORNER/CELL/`, holding the deck, 
 Runs are spread over one worker for each core, and each ngspice run uses one thread.
 
 For `ids_inv_1` and `ids_tap_1` a corner takes 7 runs: 5 slews of the inverter's input and one leakage run for each cell.
-On this machine (8 cores) `make lib` took 2.2 s at tt and 2.5 s at ss.
+In the CI run at commit f3f37fb on this machine (8 cores), the characteriser took 2.1 s at tt and 2.4 s at ss.
+
+## Reading the tables
+
+At the smallest slews the inverter's `fall_power` is slightly negative (down to -0.021 pJ at tt).
+While the input rises, the PMOS gate overlap returns charge to VDD, and with a falling output there is no load charge to outweigh it.
+The sum of `rise_power` and `fall_power` is the energy of a full cycle, which is what signoff's `arcs` check compares, and it stays positive.
+At a 3 ns input slew and a 2 fF load the tt `cell_fall` entry is -0.012 ns, because the output crosses 50 % before the slow input does.
 
 ## Verilog delays and datasheets
 

@@ -4,7 +4,7 @@ Every `idle_spacer` cell is drawn on one template, the site `ids_hv` (0.48 um by
 All devices are thick-oxide (`sg13_hv_nmos`, `sg13_hv_pmos`) with L = 0.45 um, so the whole cell lies under ThickGateOx and the thick-oxide well rules (NW.c1 to NW.f1, 0.62 um each) set most of the height.
 Every NMOS sits in the hole of a closed ptap ring and every PMOS in the hole of a closed ntap ring.
 The numbers below are read by the generator from `rules/idle_spacer_rules.toml`, which names the kit rule behind each one.
-The inverter `ids_inv_1` drawn on this template is clean in the kit's DRC deck and in signoff's abutment check.
+The inverter `ids_inv_1` and the tap `ids_tap_1` drawn on this template pass signoff's `drc` (the kit's KLayout decks) and `abutment` checks, in the CI run at commit f3f37fb.
 
 ## Template values
 
