@@ -208,3 +208,28 @@ def test_unreadable_kit_liberty_stops_the_datasheets(tmp_path, monkeypatch):
     assert run.returncode != 0
     assert "sg13g2_stdcell_typ_1p20V_25C.lib" in run.stderr
     assert not (tmp_path / "ids_inv_1.md").exists()
+
+
+def fake_task(side, slew, delays):
+    """An Edges run of pin A whose results give Y these delays, by load."""
+    task = characterise.Edges("case_two_sides", "tt", "A", side, slew)
+    for load, value in zip(cells.LOADS, delays):
+        edge = {"delay": value, "slew": 2 * value, "in_edge": "rise"}
+        task.results.append({"load": load, "outputs": {"Y": {"rise": edge, "fall": edge | {"in_edge": "fall"}}},
+                             "charge": {"rise": 1e-15, "fall": 1e-15}, "supply": {"rise": 1e-14, "fall": 1e-14},
+                             "window": {"rise": 1e-8, "fall": 1e-8}})
+    return task
+
+
+def test_tables_take_the_slowest_side_state_at_each_entry(monkeypatch):
+    monkeypatch.setitem(cells.CELLS, "case_two_sides", {"inputs": ["A", "B"], "outputs": {"Y": "(A&B)|(A&!B)"}})
+    assert cells.arcs("case_two_sides") == [("A", "Y", "positive_unate", [{"B": 0}, {"B": 1}])]
+    low, high = [1.0, 5.0, 1.0, 5.0, 1.0], [2.0, 4.0, 2.0, 4.0, 2.0]
+    for first, second in ((low, high), (high, low)):
+        tasks = [fake_task({"B": 0}, slew, first) for slew in cells.SLEWS]
+        tasks += [fake_task({"B": 1}, slew, second) for slew in cells.SLEWS]
+        leakage = {"case_two_sides": [1e-12] * 4}
+        found = characterise.tables("tt", ["case_two_sides"], tasks, leakage)["case_two_sides"]
+        delay = found["arcs"][0]["tables"]["rise"]["delay"]
+        assert delay[0].tolist() == [2.0, 5.0, 2.0, 5.0, 2.0]
+        assert found["arcs"][0]["tables"]["rise"]["slew"][0].tolist() == [4.0, 10.0, 4.0, 10.0, 4.0]
