@@ -58,7 +58,7 @@ build/extracted/cells.stamp: $(GDS) $(NETLISTS) $(LEFS)
 	signoff extract signoff/idle_spacer.toml $(CELLS)
 	@touch $@
 
-$(LIBS) &: build/extracted/cells.stamp $(wildcard char/*.py) | $(PYTHON)
+$(LIBS) &: build/extracted/cells.stamp $(LEFS) $(wildcard char/*.py) | $(PYTHON)
 	$(PYTHON) char/characterise.py --out build/lib --runs build/char
 
 build/verilog/%.v: verilog/%.v build/lib/idle_spacer_tt_3p30V_25C.lib char/verilog_delays.py char/liberty.py | $(PYTHON)

@@ -207,16 +207,17 @@ def characterise(corner, names, runs, workers, extracted=EXTRACTED):
     """Run every ngspice session of one corner; (tables, run count, seconds)."""
     started = time.monotonic()
     netlists = {name: netlist(name, extracted) for name in names}
-    tasks = []
+    tasks = {}
     for name in names:
         for pin, output, sense, sides in cells.arcs(name):
             for side in sides:
                 for slew in cells.SLEWS:
-                    if any(task.cell == name and task.pin == pin and task.side == side and task.slew == slew for task in tasks):
-                        continue
-                    side_name = "_".join(f"{key}{value}" for key, value in side.items()) or "alone"
+                    # An input that moves several outputs in one side state is run once.
+                    key = (name, pin, tuple(side.items()), slew)
+                    side_name = "_".join(f"{other}{level}" for other, level in side.items()) or "alone"
                     folder = Path(runs) / corner / name / f"{pin}_{side_name}_slew{slew:g}"
-                    tasks.append(Edges(name, corner, pin, side, slew, netlists[name], folder))
+                    tasks.setdefault(key, Edges(name, corner, pin, side, slew, netlists[name], folder))
+    tasks = list(tasks.values())
     with ThreadPoolExecutor(workers) as pool:
         leaks = {name: pool.submit(run_leakage, name, corner, netlists[name], Path(runs) / corner / name / "leakage")
                  for name in names}
@@ -242,6 +243,7 @@ def main():
     parser.add_argument("--runs", default="build/char")
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--extracted", default=EXTRACTED, help="folder of the netlists of signoff extract")
+    parser.add_argument("--lef", default=ROOT / "build" / "lef", help="folder of the LEF abstracts that give each area")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args()
     names = args.cells or list(cells.CELLS)
@@ -254,9 +256,10 @@ def main():
         target.unlink(missing_ok=True)
         try:
             found, count, seconds = characterise(corner, names, args.runs, args.workers, args.extracted)
-            text = liberty.library(corner, found, {name: liberty.area(ROOT / "lef" / f"{name}.lef") for name in names},
+            text = liberty.library(corner, found, {name: liberty.area(Path(args.lef) / f"{name}.lef") for name in names},
                                    f"ngspice runs of char/characterise.py at {commit()}")
-        except (CharacteriseError, liberty.LibertyError, measure.MeasureError, cells.FunctionError) as error:
+        except (CharacteriseError, spice.SpiceError, liberty.LibertyError, measure.MeasureError,
+                cells.FunctionError) as error:
             sys.exit(f"characterise: {error}")
         target.parent.mkdir(parents=True, exist_ok=True)
         partial = target.with_suffix(".partial")

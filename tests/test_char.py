@@ -233,3 +233,14 @@ def test_tables_take_the_slowest_side_state_at_each_entry(monkeypatch):
         delay = found["arcs"][0]["tables"]["rise"]["delay"]
         assert delay[0].tolist() == [2.0, 5.0, 2.0, 5.0, 2.0]
         assert found["arcs"][0]["tables"]["rise"]["slew"][0].tolist() == [4.0, 10.0, 4.0, 10.0, 4.0]
+
+
+def test_kit_without_compiled_models_stops_cleanly(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "char/characterise.py"), "--corner", "tt", "--out", str(tmp_path),
+                          "--runs", str(tmp_path / "runs"), "ids_inv_1"],
+                         capture_output=True, text=True, env={"PATH": "/usr/local/bin:/usr/bin:/bin",
+                                                             "PDK_ROOT": str(tmp_path)})
+    assert run.returncode != 0
+    assert run.stderr.startswith("characterise:") and "holds no compiled model" in run.stderr
+    assert "Traceback" not in run.stderr
+    assert not (tmp_path / "idle_spacer_tt_3p30V_25C.lib").exists()
