@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of ``idle_spacer`` was reviewed twice before the cells were drawn.
-The first review gave findings R1 to R11, and a second reading of the plan and the specification gave cases S1 to S3.
+The plan of ``idle_spacer`` was reviewed before the cells were drawn, and the review gave findings R1 to R11.
+A second reading of the plan and the specification gave cases S1 to S3.
+S1 changed the plan to a duplicated adder whose output rails are joined through C-elements, and a review of that change gave R12 to R14.
 Each row names the failing case, its severity, the fix, and the test or run that covers it.
 Where the part is not built yet, the row says so, and the part's pending row in ``signoff/pending`` stays open.
 
@@ -73,15 +74,30 @@ Where the part is not built yet, the row says so, and the part's pending row in 
    * - S1
      - In the adder, S0's minterm C(P0_F, CI_T) holds 0 while the carry-in is still spacer and every other output is valid. One strike flips it, S0_T rises, CD rises, and the user takes S0 = 1 before the carry-in arrives as 0.
      - high
-     - None in the plan. A single flipped C-element that holds 0 gives legal data, and HR.DRAIN cannot help because only one node moves. The DIMS cells must be built so that one flip stalls rather than completes (for example two copies spaced apart and joined through C-elements), and the adder bench must strike holding nodes during partial arrival and allow no completed wrong result.
-     - Not built yet (``ids_xor2_1``, ``ids_fas_1``, the adder). The rule is held open under their pending rows.
+     - The adder is built as two copies of the dual-rail datapath, and each output rail is joined through an ``ids_c2s_1``, so a flip in one copy waits for the other copy to agree. The joins and the completion tree form a third row group, HR.COPY (10 um) from each copy. The receiver takes only words in which every bit holds exactly one rail high.
+     - Not built yet (the adder). The ``upset`` bench flips every state node of copy A, the joins and the completion tree while it waits for its last input, and must give no completed wrong word (``upset_wrong``), while the control netlist without the second copy must give one (``upset_control_caught``). The fault ``adder_second_copy_removed`` must fail ``upset_wrong``. All three are held open in ``signoff/pending``.
    * - S2
-     - The ``sequences`` and ``completion`` benches compare outputs only when all inputs are data or all are spacer, so a C-element that loses its 1 when one input returns to spacer (acting as an AND) passes both, and CD can fall while a sum bit still holds data.
+     - The ``sequences`` and ``completion`` benches compared outputs only when all inputs were data or all were spacer, so a C-element that loses its 1 when one input returns to spacer (acting as an AND) passed both, and CD could fall while a sum bit still held data.
      - high
-     - Every single input change is a phase, compared with the model after it. The ``completion`` bench also measures CD falling against the last output reaching spacer and fails if CD falls first.
+     - The ``sequences`` benches compare the outputs with the Verilog model after every single input change. The ``completion`` bench also times CD falling against the last output reaching spacer (``cd_fall_margin``).
      - Not built yet (the ``sequences_*`` and ``completion`` benches). Held open under their pending rows.
    * - S3
      - At step 5 the carry rails C1_T and C1_F come from two separate ``ids_th23_1`` cells, which the placer may abut with their drains about 1.2 um apart. The hardening deck takes a half's side from the output label inside its own ring pair, so it sees no pair between two cells and passes.
      - medium
      - The block's hardening run takes a list of rail pairs by instance and applies HR.DRAIN between cells, and the placement keeps the two cells at least HR.DRAIN apart.
      - Still open. The deck checks halves inside one cell only, and ``ids_th23_1`` and the step-5 adder are not built yet. Held open under their pending rows.
+   * - R12
+     - With the joins in rows that abut the copies, a join drain and a copy drain across a shared rail are 1.16 um apart. One strike that charges copy A's C(P0_F, CI_T) and join S0_T together flips both, and CD rises on a valid wrong word (from 109 fC on the join at ss in the review's stand-in decks).
+     - high
+     - The joins and the completion tree form a third row group, at least HR.COPY (10 um) of Activ from each copy, with tap or fill rows between. The block's hardening run checks HR.COPY between the three groups.
+     - Not built yet (the block, its placement script and HR.COPY in the hardening deck). The block's ``make hardening``, the fault ``join_beside_copy`` (HR.COPY), and the shared strike that ``upset_spice`` reports will cover it. Held open in ``signoff/pending``.
+   * - R13
+     - A 1,480-device stand-in of the duplicated adder takes 34.5 s to 41.8 s for 20 ns, so transistor-level strikes, sag over every word and completion over every operand pair came to 106 to 116 minutes on 2 cores.
+     - high
+     - The upset question is answered at the logic level in Icarus, and the transistors are struck only for one node of each kind (``upset_spice``). ``completion`` runs a fixed list of 16 words, ``sag`` runs at ss alone with one operation a level, ``sequences`` runs one session for each cell and corner, and ngspice uses KLU.
+     - Not built yet (the adder benches). The stage times that ``.ci/run`` prints will show it. The characterisation stage is timed now: ``char/characterise.py`` prints its run count and time for each corner.
+   * - R14
+     - Struck at 3 ns with the carry-in delivered at 5 ns, the carry-in arrived before the word was taken, so the bit read 11 and was only flagged. The control without the second copy then gave no wrong word, and the fault would go uncaught. The stall limit was given three ways.
+     - medium
+     - Each node is flipped only in states where every other output is already valid. The last rail is held back until the word has been taken at CD + 1 ns, or for 20 ns if CD does not rise. A stall is no CD within 20 ns of the last rail. The control must give at least one wrong word.
+     - Not built yet (the ``upset`` bench). The spec rows ``upset_control_caught`` and ``upset_wrong`` and the fault ``adder_second_copy_removed``, held open in ``signoff/pending``.
