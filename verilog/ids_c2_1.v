@@ -1,0 +1,11 @@
+// Standard static C-element with a weak feedback keeper: Q = C(A, B).
+`timescale 1ns/1ps
+`include "ids_c2_udp.vh"
+`celldefine
+module ids_c2_1 (A, B, Q);
+  input  A, B;
+  output Q;
+
+  ids_c2_udp state (Q, A, B);
+endmodule
+`endcelldefine
