@@ -2,10 +2,18 @@ import itertools
 import re
 
 # CELLS
-# Inputs in port order, and each output's function in Liberty syntax.
+# Inputs in port order, and each output's function in Liberty syntax. A
+# state-holding cell names its state nodes, each set and reset by a function of
+# the inputs and held otherwise, the fixed sequence of input toggles, from
+# every input low, that the characteriser plays to reach each of its arcs, and
+# the level of each inner net of the schematic that stores the state.
+C_ELEMENT = {"inputs": ["A", "B"], "outputs": {"Q": "IQ"}, "nodes": {"IQ": {"set": "A&B", "reset": "!A&!B"}},
+             "sequence": ["A", "B", "A", "B", "B", "A", "B", "A"], "inner": {"qn": "!IQ"}}
 CELLS = {
     "ids_inv_1": {"inputs": ["A"], "outputs": {"Y": "!A"}},
     "ids_tap_1": {"inputs": [], "outputs": {}},
+    "ids_c2_1": C_ELEMENT,
+    "ids_c2s_1": C_ELEMENT,
 }
 
 # CORNERS
@@ -27,6 +35,10 @@ LOADS = [0.002, 0.008, 0.025, 0.07, 0.2]
 
 
 class FunctionError(Exception):
+    pass
+
+
+class SequenceError(Exception):
     pass
 
 
@@ -69,3 +81,137 @@ def states(cell):
 def when(vector):
     """A Liberty condition for an input vector, such as 'A&!B'."""
     return "&".join(pin if level else f"!{pin}" for pin, level in vector.items())
+
+
+# STATE-HOLDING CELLS
+def holds_state(cell):
+    return bool(CELLS[cell].get("nodes"))
+
+
+def next_nodes(cell, vector, nodes):
+    """The state nodes after the inputs take the vector, from the nodes held before."""
+    found = {}
+    for node, rule in CELLS[cell]["nodes"].items():
+        rises, falls = evaluate(rule["set"], vector), evaluate(rule["reset"], vector)
+        if rises and falls:
+            raise FunctionError(f"{cell}: {node} is both set and reset by {when(vector)}")
+        found[node] = 1 if rises else 0 if falls else nodes.get(node)
+    return found
+
+
+def shown(cell, vector, nodes):
+    """Each output's level for the inputs and state nodes."""
+    return {output: evaluate(function, vector | nodes) for output, function in CELLS[cell]["outputs"].items()}
+
+
+def start(cell):
+    """The state with every input low, which every node must settle in."""
+    vector = dict.fromkeys(CELLS[cell]["inputs"], 0)
+    nodes = next_nodes(cell, vector, {})
+    if None in nodes.values():
+        raise FunctionError(f"{cell}: with every input low, {', '.join(n for n, v in nodes.items() if v is None)} "
+                            "is neither set nor reset")
+    return vector, nodes
+
+
+def key(vector, nodes):
+    return tuple(vector.items()), tuple(nodes.items())
+
+
+def allowed(cell, vector):
+    return evaluate(CELLS[cell].get("legal", "1"), vector) == 1
+
+
+def reachable(cell):
+    """Every (vector, nodes) state reached from the start by toggling one
+    input at a time through allowed vectors."""
+    first = start(cell)
+    found, queue = {key(*first): first}, [first]
+    while queue:
+        vector, nodes = queue.pop(0)
+        for pin in CELLS[cell]["inputs"]:
+            moved = vector | {pin: 1 - vector[pin]}
+            if not allowed(cell, moved):
+                continue
+            after = (moved, next_nodes(cell, moved, nodes))
+            if key(*after) not in found:
+                found[key(*after)] = after
+                queue.append(after)
+    return list(found.values())
+
+
+def toggle(cell, vector, nodes, pin):
+    """One input change: (arcs it makes, the state after), where each arc is
+    (pin, output, output edge, sense, side state)."""
+    moved = vector | {pin: 1 - vector[pin]}
+    after = next_nodes(cell, moved, nodes)
+    before_out, after_out = shown(cell, vector, nodes), shown(cell, moved, after)
+    side = {name: level for name, level in vector.items() if name != pin} | nodes
+    made = []
+    for output in CELLS[cell]["outputs"]:
+        if before_out[output] != after_out[output]:
+            edge = "rise" if after_out[output] else "fall"
+            sense = "positive_unate" if after_out[output] == moved[pin] else "negative_unate"
+            made.append((pin, output, edge, sense, side))
+    return made, (moved, after)
+
+
+def state_arcs(cell):
+    """{(pin, output, edge, sense): side states} over every reachable state."""
+    found = {}
+    for vector, nodes in reachable(cell):
+        for pin in CELLS[cell]["inputs"]:
+            for pin_, output, edge, sense, side in toggle(cell, vector, nodes, pin)[0]:
+                sides = found.setdefault((pin_, output, edge, sense), [])
+                if side not in sides:
+                    sides.append(side)
+    return found
+
+
+def walk(cell, sequence=None):
+    """The cell's sequence played from the start: for each toggle, (pin, the
+    state before, the arcs it makes, the state after)."""
+    sequence = CELLS[cell]["sequence"] if sequence is None else sequence
+    state, steps = start(cell), []
+    for pin in sequence:
+        if pin not in CELLS[cell]["inputs"]:
+            raise SequenceError(f"{cell}: the sequence toggles {pin}, which is no input")
+        if not allowed(cell, state[0] | {pin: 1 - state[0][pin]}):
+            raise SequenceError(f"{cell}: toggle {len(steps) + 1} of the sequence ({pin}) leads to a vector that is not allowed")
+        made, after = toggle(cell, *state, pin)
+        steps.append((pin, state, made, after))
+        state = after
+    return steps
+
+
+def check_sequence(cell, sequence=None):
+    """The walk, once it is known to reach every arc from every side state."""
+    steps = walk(cell, sequence)
+    reached = [(pin, output, edge, sense, side) for _, _, made, _ in steps for pin, output, edge, sense, side in made]
+    for (pin, output, edge, sense), sides in state_arcs(cell).items():
+        for side in sides:
+            if (pin, output, edge, sense, side) not in reached:
+                state = " ".join(f"{name}={level}" for name, level in side.items())
+                raise SequenceError(f"{cell}: the sequence never reaches {pin} to {output} {edge} from {state}")
+    return steps
+
+
+def condition(sides, names):
+    """A Liberty condition on the named pins that holds in each side state."""
+    vectors = []
+    for side in sides:
+        vector = {name: side[name] for name in names if name in side}
+        if vector and vector not in vectors:
+            vectors.append(vector)
+    return "|".join(f"({when(vector)})" for vector in vectors) if len(vectors) > 1 else when(vectors[0]) if vectors else ""
+
+
+def statetable(cell):
+    """(input names, node names, rows) of a Liberty statetable."""
+    inputs, nodes = CELLS[cell]["inputs"], list(CELLS[cell]["nodes"])
+    rows = []
+    for vector in states(cell):
+        after = next_nodes(cell, vector, dict.fromkeys(nodes))
+        now = " ".join("H" if vector[name] else "L" for name in inputs)
+        rows.append(f"{now} : {' '.join('-' for _ in nodes)} : {' '.join({1: 'H', 0: 'L', None: 'N'}[after[n]] for n in nodes)}")
+    return inputs, nodes, rows

@@ -14,12 +14,11 @@ import cells  # noqa: E402
 import liberty  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+import walks  # noqa: E402
+from walks import MAX_STEP, SETTLE, START  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
-SETTLE = 10.0  # ns allowed for every output to settle after an edge
-START = 1.0  # ns of operating point before the first edge
-MAX_STEP = 5e-3  # ns, the largest ngspice time step
 
 
 class CharacteriseError(Exception):
@@ -63,12 +62,12 @@ def netlist(cell, folder):
     return path
 
 
-def instance(cell, path, nodes):
+def instance(cell, path, nodes, name="xdut"):
     order = spice.ports(path, cell)
     missing = [port for port in order if port not in nodes]
     if missing:
         raise CharacteriseError(f"{cell}: the netlist has ports {', '.join(missing)} that the characteriser does not know")
-    return f"xdut {' '.join(nodes[port] for port in order)} {cell}"
+    return f"{name} {' '.join(nodes[port] for port in order)} {cell}"
 
 
 def edges_deck(task):
@@ -172,7 +171,9 @@ def tables(corner, names, tasks, leakage):
                  "arcs": [], "capacitance": {}}
         for pin, output, sense, sides in cells.arcs(cell):
             mine = [task for task in tasks if task.cell == cell and task.pin == pin and task.side in sides]
-            arc = {"pin": pin, "output": output, "sense": sense, "when": sides, "tables": {}}
+            senses = {other for other_pin, other_output, other, _ in cells.arcs(cell) if (other_pin, other_output) == (pin, output)}
+            condition = "|".join(f"({cells.when(side)})" for side in sides) if len(senses) > 1 else ""
+            arc = {"pin": pin, "output": output, "sense": sense, "condition": condition, "tables": {}}
             for out_edge in ("rise", "fall"):
                 delay, slew, energy = (np.zeros((len(cells.SLEWS), len(cells.LOADS))) for _ in range(3))
                 for row, value in enumerate(cells.SLEWS):
@@ -203,12 +204,42 @@ def tables(corner, names, tasks, leakage):
     return found
 
 
+def walk_tasks(corner, name, path, runs):
+    """One run of the cell's fixed sequence for each slew."""
+    try:
+        steps = cells.check_sequence(name)
+    except (cells.SequenceError, cells.FunctionError) as error:
+        raise CharacteriseError(f"{error} (corner {corner})")
+    return [walks.Walk(name, corner, slew, steps, path, Path(runs) / corner / name / f"walk_slew{slew:g}")
+            for slew in cells.SLEWS]
+
+
+def run_walk(task):
+    line = instance(task.cell, task.netlist, walks.nodes_of(task.cell))
+    try:
+        return walks.run_walk(task, line)
+    except walks.WalkError as error:
+        raise CharacteriseError(str(error))
+
+
+def run_state_leakage(cell, corner, path, folder):
+    def instance_of(nodes, name):
+        return instance(cell, path, nodes, name)
+    try:
+        return walks.run_leakage(cell, corner, path, folder, instance_of)
+    except walks.WalkError as error:
+        raise CharacteriseError(str(error))
+
+
 def characterise(corner, names, runs, workers, extracted=EXTRACTED):
     """Run every ngspice session of one corner; (tables, run count, seconds)."""
     started = time.monotonic()
     netlists = {name: netlist(name, extracted) for name in names}
+    combinational = [name for name in names if not cells.holds_state(name)]
+    sequential = [name for name in names if cells.holds_state(name)]
+    walk_list = [task for name in sequential for task in walk_tasks(corner, name, netlists[name], runs)]
     tasks = {}
-    for name in names:
+    for name in combinational:
         for pin, output, sense, sides in cells.arcs(name):
             for side in sides:
                 for slew in cells.SLEWS:
@@ -219,13 +250,21 @@ def characterise(corner, names, runs, workers, extracted=EXTRACTED):
                     tasks.setdefault(key, Edges(name, corner, pin, side, slew, netlists[name], folder))
     tasks = list(tasks.values())
     with ThreadPoolExecutor(workers) as pool:
-        leaks = {name: pool.submit(run_leakage, name, corner, netlists[name], Path(runs) / corner / name / "leakage")
-                 for name in names}
-        done = [pool.submit(run_edges, task) for task in tasks]
+        leaks = {name: pool.submit(run_state_leakage if name in sequential else run_leakage, name, corner, netlists[name],
+                                   Path(runs) / corner / name / "leakage") for name in names}
+        done = [pool.submit(run_walk, task) for task in walk_list] + [pool.submit(run_edges, task) for task in tasks]
         for future in done + list(leaks.values()):
             future.result()
     leakage = {name: future.result() for name, future in leaks.items()}
-    return tables(corner, names, tasks, leakage), len(tasks) + len(names), time.monotonic() - started
+    found = tables(corner, combinational, tasks, leakage)
+    for name in sequential:
+        try:
+            found[name] = walks.tables(corner, name, walk_list, leakage[name])
+        except (walks.WalkError, measure.MeasureError) as error:
+            raise CharacteriseError(str(error))
+    found = {name: found[name] for name in names}
+    count = len(tasks) + len(walk_list) + len(names)
+    return found, count, time.monotonic() - started
 
 
 def commit():
@@ -259,7 +298,7 @@ def main():
             text = liberty.library(corner, found, {name: liberty.area(Path(args.lef) / f"{name}.lef") for name in names},
                                    f"ngspice runs of char/characterise.py at {commit()}")
         except (CharacteriseError, spice.SpiceError, liberty.LibertyError, measure.MeasureError,
-                cells.FunctionError) as error:
+                cells.FunctionError, cells.SequenceError) as error:
             sys.exit(f"characterise: {error}")
         target.parent.mkdir(parents=True, exist_ok=True)
         partial = target.with_suffix(".partial")

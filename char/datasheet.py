@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,8 +14,60 @@ ROOT = Path(__file__).resolve().parent.parent
 SLEW, LOAD = 0.1, 0.008  # ns and pF of every figure, the Verilog delays' entry
 KIT_LIBRARY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_CORNER = "typical, 1.20 V, 25 C"
-NEIGHBOURS = {"ids_inv_1": "sg13g2_inv_1"}
-WHAT = {"ids_inv_1": "Inverter", "ids_tap_1": "Well tap: ties the NWell to VDD and the substrate to VSS, with no logic"}
+
+# KIT NEIGHBOURS
+# The kit cell placed beside each of ours, and which of its pins stands for
+# each of our inputs.
+NEIGHBOURS = {"ids_inv_1": ("sg13g2_inv_1", {"A": "A"}),
+              "ids_c2_1": ("sg13g2_dlhq_1", {"A": "D"}),
+              "ids_c2s_1": ("sg13g2_dlhq_1", {"A": "D"})}
+RIVALS = {"ids_c2_1": "ids_c2s_1", "ids_c2s_1": "ids_c2_1"}
+
+WHAT = {
+    "ids_inv_1": "Inverter.",
+    "ids_tap_1": "Well tap: ties the NWell to VDD and the substrate to VSS, with no logic.",
+    "ids_c2_1": "Standard static C-element: series stacks on an inner node qn, an output inverter, and a weak feedback "
+                "keeper. Q rises once A and B are both high, falls once both are low, and holds otherwise.",
+    "ids_c2s_1": "Symmetric C-element (van Berkel form): each pull network is two series pairs bridged by a device "
+                 "gated by Q, so the feedback sits inside the pull networks and no device fights a keeper. Q rises "
+                 "once A and B are both high, falls once both are low, and holds otherwise.",
+}
+KIT_NOTE = {
+    "ids_c2_1": "The kit has no C-element. The figures place this cell beside the library's other C-element, "
+                "`ids_c2s_1`, and beside `sg13g2_dlhq_1`, the kit's nearest state-holding cell, whose D to Q arc "
+                "stands beside A to Q.",
+    "ids_c2s_1": "The kit has no C-element. The figures place this cell beside the library's other C-element, "
+                 "`ids_c2_1`, and beside `sg13g2_dlhq_1`, the kit's nearest state-holding cell, whose D to Q arc "
+                 "stands beside A to Q.",
+}
+
+# SIZING
+# The reason for each group of device sizes, shown beside the sizes that the
+# schematic netlist gives.
+SIZING = {
+    "ids_inv_1": [("MN1 MP1", "PMOS at 2.45 um for the same saturation current as the 1.0 um NMOS at tt, so both "
+                               "edges are equally fast.")],
+    "ids_c2_1": [
+        ("MN1 MN2 MP1 MP2", "The stacks take the template's widest fingers (1.2 um NMOS, 2.8 um PMOS). Two in series "
+                            "they drive about as hard as the inverter, and they must overpower the keeper."),
+        ("MN3 MP3", "The output inverter is `ids_inv_1`'s, so Q drives like the library's inverter."),
+        ("MN4 MN5 MN6", "The NMOS keeper is three 0.3 um devices in series. Against the PMOS stack it leaves qn at no "
+                        "less than 0.87 of VDD at every corner (tt, ss, ff, sf, fs) at -40 C and 125 C from 3.6 V "
+                        "down to 0.7 V. One device left it at 0.09 of VDD at fs, -40 C, 0.9 V, because the "
+                        "stacked PMOS are slowest there."),
+        ("MP4", "The PMOS keeper is one 0.3 um device. The NMOS stack pulls qn to no more than 0.07 of VDD against "
+                "it over the same range."),
+    ],
+    "ids_c2s_1": [
+        ("MN1 MN2 MP1 MP2", "The first series pair of each network takes the widest fingers, so the switching "
+                            "edges are as fast as the standard C-element's."),
+        ("MN3 MN4 MN5 MP3 MP4 MP5", "The second pair and the bridge carry the held state and help the first pair "
+                                    "switch. At half width they hold qn against leakage at every corner and keep "
+                                    "the input capacitance down."),
+        ("MN6 MP6", "The output inverter is `ids_inv_1`'s, so Q drives like the library's inverter."),
+    ],
+}
+KEEPER_RUN = {"ids_c2_1": "The keeper figures are those of `tests/cases/ids_c2_1_keeper.sp` on the extracted netlist."}
 
 
 def at(group, slew=SLEW, load=LOAD):
@@ -26,49 +79,106 @@ def at(group, slew=SLEW, load=LOAD):
     return float(np.interp(slew, slews, by_slew))
 
 
-def figures(library, cell):
-    """{name: value} of one cell in one Liberty, in ps, fJ, fF, pW and um2."""
+def figures(library, cell, names=None):
+    """{name: value} of one cell in one Liberty, in ps, fJ, fF, pW and um2.
+    Where names are given, only the arcs from the pins it renames are read.
+    Where several timing groups give one edge of one pin pair, the slowest is
+    taken."""
+    names = names or {}
     group = library.find("cell", cell)
     unit = library.get("leakage_power_unit", '"1pW"').strip('"')
     scale = {"1pW": 1, "1nW": 1e3, "1uW": 1e6}.get(unit)
     if scale is None:
         raise liberty.LibertyError(f"leakage_power_unit {unit} is not known here")
     found = {"area": float(group.get("area")), "leakage": float(group.get("cell_leakage_power")) * scale}
+
+    def keep(name, value, largest=True):
+        found[name] = max(found[name], value) if largest and name in found else found.get(name, 0) + value
+
     for pin in group.all("pin"):
-        name = pin.names[0]
+        name = names.get(pin.names[0], pin.names[0])
         if pin.get("direction") == "input":
             found[f"capacitance {name}"] = float(pin.get("capacitance")) * 1e3
         for timing in pin.all("timing"):
-            related = timing.get("related_pin")
+            if names and timing.get("related_pin") not in names:
+                continue
+            related = names.get(timing.get("related_pin"), timing.get("related_pin"))
             for edge in ("rise", "fall"):
-                found[f"delay {related} to {name} {edge}"] = at(timing.all(f"cell_{edge}")[0]) * 1e3
-                found[f"transition {name} {edge}"] = at(timing.all(f"{edge}_transition")[0]) * 1e3
+                for table in timing.all(f"cell_{edge}"):
+                    keep(f"delay {related} to {name} {edge}", at(table) * 1e3)
+                for table in timing.all(f"{edge}_transition"):
+                    keep(f"transition {name} {edge}", at(table) * 1e3)
         for power in pin.all("internal_power"):
-            related = power.get("related_pin")
-            found[f"energy {related} to {name}"] = sum(at(power.all(f"{edge}_power")[0]) for edge in ("rise", "fall")) * 1e3
+            if names and power.get("related_pin") not in names:
+                continue
+            related = names.get(power.get("related_pin"), power.get("related_pin"))
+            for edge in ("rise", "fall"):
+                for table in power.all(f"{edge}_power"):
+                    keep(f"energy {related} to {name}", at(table) * 1e3, largest=False)
+    return found
+
+
+def devices(cell, netlist):
+    """(name, kind, drain, gate, source, width) of each transistor of the schematic netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except FileNotFoundError:
+        raise liberty.LibertyError(f"{netlist}: the schematic netlist is missing (run make netlists)")
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            width = re.search(r"\bw=([\d.]+)u", line)
+            if not width:
+                raise liberty.LibertyError(f"{netlist}: {words[0]} has no width in um")
+            found.append((words[0].removeprefix("X"), words[5].removeprefix("sg13_hv_").upper(), *words[1:4],
+                          float(width.group(1))))
     return found
 
 
 LABELS = [
-    ("delay {} to {} rise", "delay, {1} rising (ps)"),
-    ("delay {} to {} fall", "delay, {1} falling (ps)"),
+    ("delay {} to {} rise", "delay {0} to {1}, {1} rising (ps)"),
+    ("delay {} to {} fall", "delay {0} to {1}, {1} falling (ps)"),
     ("transition {1} rise", "transition, {1} rising (ps)"),
     ("transition {1} fall", "transition, {1} falling (ps)"),
-    ("energy {} to {}", "internal energy, one rise and one fall of {1} (fJ)"),
+    ("energy {} to {}", "internal energy from {0}, one rise and one fall of {1} (fJ)"),
 ]
 
 
-def page(cell, ours, kit, runs):
+def page(cell, columns, runs, netlist):
+    """The datasheet in Markdown. columns is a list of (heading, figures)."""
     description = cells.CELLS[cell]
-    tt, ss = ours["tt"], ours["ss"]
-    lines = [f"# {cell}", "", f"{WHAT[cell]}."]
+    area = columns[0][1]["area"]
+    lines = [f"# {cell}", "", WHAT[cell]]
     for output, function in description["outputs"].items():
-        lines[-1] += f" {output} = {function} (Liberty syntax)."
+        lines[-1] += f" {output} = {function} (Liberty syntax)." if not cells.holds_state(cell) else ""
     if description["inputs"]:
         lines += ["All devices are thick-oxide (`sg13_hv_nmos`, `sg13_hv_pmos`, L = 0.45 um) on the `ids_hv` template, "
-                  f"and the cell takes {tt['area']:.3f} um2.", ""]
+                  f"and the cell takes {area:.3f} um2."]
     else:
-        lines += [f"It is drawn on the `ids_hv` template with both tap rings and takes {tt['area']:.3f} um2.", ""]
+        lines += [f"It is drawn on the `ids_hv` template with both tap rings and takes {area:.3f} um2."]
+    if cell in KIT_NOTE:
+        lines.append(KIT_NOTE[cell])
+    lines.append("")
+
+    if cell in SIZING:
+        found = {name: row for name, *row in devices(cell, netlist)}
+        lines += ["## Devices", "", "| devices | type | drain, gate, source | W (um) | reason |", "|---|---|---|---|---|"]
+        for group, reason in SIZING[cell]:
+            names = group.split()
+            missing = [name for name in names if name not in found]
+            if missing:
+                raise liberty.LibertyError(f"{netlist}: no device {', '.join(missing)} of {cell}")
+            for index, name in enumerate(names):
+                kind, drain, gate, source, width = found[name]
+                lines.append(f"| {name} | {kind} | {drain}, {gate}, {source} | {width:g} | "
+                             + (reason if index == 0 else "") + " |")
+        unexplained = sorted(set(found) - {name for group, _ in SIZING[cell] for name in group.split()})
+        if unexplained:
+            raise liberty.LibertyError(f"{cell}: no sizing reason for {', '.join(unexplained)}")
+        lines += [""] + ([KEEPER_RUN[cell], ""] if cell in KEEPER_RUN else [])
+
+    tt, ss = columns[0][1], columns[1][1]
     lines += ["## Pins", "", "| pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |", "|---|---|---|---|"]
     for pin in description["inputs"]:
         lines.append(f"| {pin} | input | {tt[f'capacitance {pin}']:.2f} | {ss[f'capacitance {pin}']:.2f} |")
@@ -80,31 +190,26 @@ def page(cell, ours, kit, runs):
     if description["outputs"]:
         lines += [f"Timing and energy are read at an input slew of {SLEW * 1e3:g} ps and a load of {LOAD * 1e3:g} fF, "
                   "the entry that the Verilog model's delays take.", ""]
-    header = "| figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C |"
-    rule = "|---|---|---|"
-    if kit is not None:
-        header += f" {NEIGHBOURS[cell]} ({KIT_CORNER}) |"
-        rule += "---|"
-    lines += [header, rule]
+    lines += ["| figure | " + " | ".join(heading for heading, _ in columns) + " |", "|---|" + "---|" * len(columns)]
     rows = []
     for pin in description["inputs"]:
         for output in description["outputs"]:
             for key, label in LABELS:
                 name = key.format(pin, output)
-                if name in tt:
+                if name in tt and label.format(pin, output) not in [row[0] for row in rows]:
                     rows.append((label.format(pin, output), name, ".1f"))
     rows += [(f"input capacitance {pin} (fF)", f"capacitance {pin}", ".2f") for pin in description["inputs"]]
-    rows += [("leakage, mean of the input states (pW)", "leakage", ".3g"), ("area (um2)", "area", ".3f")]
+    rows += [("leakage, mean of the states (pW)", "leakage", ".3g"), ("area (um2)", "area", ".3f")]
     for label, name, form in rows:
-        line = f"| {label} | {tt[name]:{form}} | {ss[name]:{form}} |"
-        if kit is not None:
-            line += f" {kit[name]:{form}} |" if name in kit else " |"
-        lines.append(line)
+        lines.append(f"| {label} | " + " | ".join(f"{values[name]:{form}}" if name in values else ""
+                                                  for _, values in columns) + " |")
     lines += ["", "## Runs", ""]
     lines += [f"- {corner}: `lib/{path}`, {run}." for corner, (path, run) in runs.items()]
-    if kit is not None:
-        lines.append(f"- {NEIGHBOURS[cell]}: the kit's `{Path(KIT_LIBRARY).name}`, read at the same slew and load "
-                     "by linear interpolation in its tables.")
+    if cell in NEIGHBOURS:
+        kit_cell, names = NEIGHBOURS[cell]
+        mapping = ", ".join(f"its {theirs} as our {ours}" for ours, theirs in names.items() if ours != theirs)
+        lines.append(f"- {kit_cell}: the kit's `{Path(KIT_LIBRARY).name}`, read at the same slew and load "
+                     "by linear interpolation in its tables" + (f", with {mapping}." if mapping else "."))
     if not description["inputs"]:
         lines.append("- The extracted netlist of this cell holds no device, so its leakage in simulation is zero. "
                      "The well junctions that it biases are not modelled there.")
@@ -114,6 +219,7 @@ def page(cell, ours, kit, runs):
 def main():
     parser = argparse.ArgumentParser(description="Write the one-page datasheets from the committed Liberty.")
     parser.add_argument("--out", default="doc/datasheets")
+    parser.add_argument("--netlists", default=ROOT / "build" / "netlist", help="folder of the schematic netlists")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args()
     names = args.cells or list(cells.CELLS)
@@ -126,10 +232,19 @@ def main():
         kit_path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBRARY
         kit_library = liberty.read(kit_path) if any(name in NEIGHBOURS for name in names) else None
         for name in names:
-            ours = {corner: figures(library, name) for corner, library in libraries.items()}
-            kit = figures(kit_library, NEIGHBOURS[name]) if name in NEIGHBOURS else None
+            columns = [(f"{name}, {heading}", figures(libraries[corner], name)) for corner, heading in
+                       (("tt", "tt, 3.3 V, 25 C"), ("ss", "ss, 3.0 V, 125 C"))]
+            if len(columns) and name not in RIVALS:
+                columns = [(heading.removeprefix(f"{name}, "), values) for heading, values in columns]
+            if name in RIVALS:
+                columns += [(f"{RIVALS[name]}, {heading}", figures(libraries[corner], RIVALS[name])) for corner, heading
+                            in (("tt", "tt"), ("ss", "ss"))]
+            if name in NEIGHBOURS:
+                kit_cell, pins = NEIGHBOURS[name]
+                renamed = {theirs: ours for ours, theirs in pins.items()}
+                columns.append((f"{kit_cell} ({KIT_CORNER})", figures(kit_library, kit_cell, renamed)))
             Path(args.out).mkdir(parents=True, exist_ok=True)
-            (Path(args.out) / f"{name}.md").write_text(page(name, ours, kit, runs))
+            (Path(args.out) / f"{name}.md").write_text(page(name, columns, runs, Path(args.netlists) / f"{name}.spice"))
     except (liberty.LibertyError, KeyError) as error:
         sys.exit(f"datasheet: {error}")
 

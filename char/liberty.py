@@ -51,7 +51,8 @@ def library(corner, found, areas, run):
         f"   Corner {corner}: cornerMOShv {section}, VDD {vdd:g} V, {temp:g} C.",
         "   Delays are measured from 50 % of the input to 50 % of the output, and slews",
         "   between 20 % and 80 % of VDD. The driver is a straight rail-to-rail ramp lasting",
-        "   slew / 0.6. Each entry of a cell with side inputs is that of its slowest side state.",
+        "   slew / 0.6. Each entry of a cell with side inputs is that of its slowest side state,",
+        "   and a state-holding cell is run through a fixed sequence that makes each arc from each side state.",
         "   Internal energy is the supply's less leakage, and less the load's C VDD^2 on a rising output. */",
         f"library ({name}) {{",
         f'  comment : "{run}";',
@@ -103,12 +104,12 @@ def library(corner, found, areas, run):
         "  }",
     ]
     for cell, entry in found.items():
-        lines += cell_group(cell, entry, areas[cell])
+        lines += cell_group(cell, entry, areas[cell], corner)
     lines += ["}", ""]
     return "\n".join(lines)
 
 
-def cell_group(cell, entry, cell_area):
+def cell_group(cell, entry, cell_area, corner="tt"):
     description = cells.CELLS[cell]
     leakage = entry["leakage"]
     if not leakage:
@@ -121,6 +122,10 @@ def cell_group(cell, entry, cell_area):
             lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(watts * 1e12)};", "    }"]
     lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
               "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    if "statetable" in entry:
+        inputs, nodes, rows = entry["statetable"]
+        lines += [f'    statetable ("{" ".join(inputs)}", "{" ".join(nodes)}") {{',
+                  '      table : "' + ", \\\n               ".join(rows) + '";', "    }"]
     for pin in description["inputs"]:
         capacitance = entry["capacitance"][pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
@@ -129,27 +134,30 @@ def cell_group(cell, entry, cell_area):
                   f"      rise_capacitance : {number(capacitance['rise'])};",
                   f"      fall_capacitance : {number(capacitance['fall'])};",
                   f"      max_transition : {number(cells.SLEWS[-1])};", "    }"]
+    function_key = "state_function" if "statetable" in entry else "function"
     for output, function in description["outputs"].items():
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      {function_key} : "{function}";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      max_capacitance : {number(cells.LOADS[-1])};"]
         for arc in [arc for arc in entry["arcs"] if arc["output"] == output]:
-            for edge in ("rise", "fall"):
-                for kind in ("delay", "slew", "energy"):
-                    check_finite(cell, f"{arc['pin']} to {output} {edge} {kind}", arc["tables"][edge][kind])
-            lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
-                      f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
-            senses = {other["sense"] for other in entry["arcs"] if (other["pin"], other["output"]) == (arc["pin"], output)}
-            if len(senses) > 1:
-                lines.append(f'        when : "{"|".join(f"({cells.when(side)})" for side in arc["when"])}";')
             tables = arc["tables"]
-            lines += table("cell_rise", "delay_5x5", tables["rise"]["delay"], 8)
-            lines += table("rise_transition", "delay_5x5", tables["rise"]["slew"], 8)
-            lines += table("cell_fall", "delay_5x5", tables["fall"]["delay"], 8)
-            lines += table("fall_transition", "delay_5x5", tables["fall"]["slew"], 8)
+            edges = [edge for edge in ("rise", "fall") if edge in tables]
+            name = f"{arc['pin']} to {output} {'/'.join(edges)}"
+            if "statetable" in entry and not arc["condition"]:
+                raise LibertyError(f"{cell} at {corner}: the arc {name} of a state-holding cell has no when")
+            for edge in edges:
+                for kind in ("delay", "slew", "energy"):
+                    check_finite(cell, f"{arc['pin']} to {output} {edge} {kind}", tables[edge][kind])
+            when = [f'        when : "{arc["condition"]}";'] if arc["condition"] else []
+            lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
+                      f"        timing_sense : {arc['sense']};", "        timing_type : combinational;", *when]
+            for edge in edges:
+                lines += table(f"cell_{edge}", "delay_5x5", tables[edge]["delay"], 8)
+                lines += table(f"{edge}_transition", "delay_5x5", tables[edge]["slew"], 8)
             lines += ["      }", "      internal_power () {", f'        related_pin : "{arc["pin"]}";']
-            lines += table("rise_power", "energy_5x5", tables["rise"]["energy"], 8)
-            lines += table("fall_power", "energy_5x5", tables["fall"]["energy"], 8)
+            lines += when if "statetable" in entry else []
+            for edge in edges:
+                lines += table(f"{edge}_power", "energy_5x5", tables[edge]["energy"], 8)
             lines += ["      }"]
         lines += ["    }"]
     lines += ["  }"]

@@ -15,22 +15,32 @@ class DelayError(Exception):
 
 
 def delays(library, cell):
-    """(input, output, rise, fall, entry text) for each arc of the cell."""
+    """(input, output, rise, fall, entry text) for each input and output. Where
+    several timing groups of the pair hold one edge under different conditions,
+    the delay is the slowest of their entries."""
     group = library.find("cell", cell)
-    found = []
+    pairs = {}
     for pin in group.all("pin"):
         for timing in pin.all("timing"):
             related = timing.get("related_pin")
-            values = {}
             for edge in ("rise", "fall"):
                 tables = timing.all(f"cell_{edge}")
-                if len(tables) != 1:
-                    raise DelayError(f"{cell}: {related} to {pin.names[0]} has {len(tables)} cell_{edge} tables")
-                slews, loads, rows = tables[0].table()
-                values[edge] = (rows[SLEW_AT][LOAD_AT], slews[SLEW_AT], loads[LOAD_AT])
-            found.append((related, pin.names[0], values["rise"][0], values["fall"][0],
-                          f"cell_rise and cell_fall [{SLEW_AT}][{LOAD_AT}], at slew {values['rise'][1]:g} ns "
-                          f"and load {values['rise'][2]:g} pF"))
+                if len(tables) > 1:
+                    raise DelayError(f"{cell}: {related} to {pin.names[0]} has {len(tables)} cell_{edge} tables in one group")
+                if tables:
+                    slews, loads, rows = tables[0].table()
+                    pairs.setdefault((related, pin.names[0]), {}).setdefault(edge, []).append(
+                        (rows[SLEW_AT][LOAD_AT], slews[SLEW_AT], loads[LOAD_AT]))
+    found = []
+    for (related, output), edges in pairs.items():
+        missing = [edge for edge in ("rise", "fall") if edge not in edges]
+        if missing:
+            raise DelayError(f"{cell}: {related} to {output} has no cell_{missing[0]} table")
+        rise, fall = (max(edges[edge]) for edge in ("rise", "fall"))
+        text = f"cell_rise and cell_fall [{SLEW_AT}][{LOAD_AT}], at slew {rise[1]:g} ns and load {rise[2]:g} pF"
+        if len(edges["rise"]) > 1 or len(edges["fall"]) > 1:
+            text += ", the slowest of its conditions"
+        found.append((related, output, rise[0], fall[0], text))
     return found
 
 
