@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -17,8 +16,9 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 import verilog_delays  # noqa: E402
 
+import ngspice_case  # noqa: E402
+
 TT = ROOT / "lib" / "idle_spacer_tt_3p30V_25C.lib"
-EXTRACTED = ROOT / "build" / "extracted"
 
 
 # MEASUREMENTS ON HAND-MADE WAVEFORMS
@@ -133,14 +133,7 @@ def test_failing_ngspice_run_is_no_result(tmp_path):
 
 # SECOND SIMULATION
 def run_case(tmp_path, deck):
-    shutil.copy(ROOT / "tests/cases" / deck, tmp_path / deck)
-    shutil.copy(EXTRACTED / "ids_inv_1.spice", tmp_path / "ids_inv_1.spice")
-    models = spice.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
-    (tmp_path / ".spiceinit").write_text(spice.spiceinit() + f"setcs sourcepath = ( $sourcepath {models} )\n")
-    done = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True,
-                          env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SPICE_USERINIT_DIR": str(tmp_path),
-                               "OMP_NUM_THREADS": "1"})
-    return done.stdout + done.stderr
+    return ngspice_case.run(tmp_path, deck, ["ids_inv_1"])
 
 
 def test_inverter_delay_against_a_second_simulation(tmp_path):

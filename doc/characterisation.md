@@ -25,6 +25,28 @@ The Liberty of a corner is written only when every run of that corner has been m
 A cell whose output follows an input in more than one state of its other inputs is run in each of those side states.
 Every table entry takes the slowest side state at that entry (`measure.slowest`), which is the state that signoff's `arcs` check compares a delay with.
 
+## State-holding cells
+
+A state-holding cell is described in `char/cells.py` by its state nodes, each set and reset by a function of the inputs and held otherwise, and by the functions of its outputs over inputs and nodes.
+From every input low, the characteriser walks every state that single input toggles reach, and lists each arc (input, output, output edge and sense) with each side state it is made from, where a side state holds the other inputs and the nodes.
+Each cell also carries a fixed sequence of input toggles, and the characteriser first plays it on the model.
+If the sequence misses any arc from any of its side states, the characteriser stops with the cell, the arc, the side state and the corner, and writes no Liberty.
+
+For the C-elements the sequence is A up, B up, A down, B down, B up, A up, B down, A down.
+Its second, fourth, sixth and eighth toggles make the four arcs, each from its only side state.
+
+The sequence runs in one ngspice session for each slew, with every toggle at that slew and 10 ns after each ramp for the outputs to settle, and the session repeats it for each of the five loads.
+After each toggle every output must lie within 10 % of the level that the model gives, or the characteriser stops with the cell, the toggle and its arc, the slew, the load and the corner.
+Each table entry of an arc is that of its slowest side state among the toggles that make it, as for combinational cells.
+
+| quantity | definition for a state-holding cell |
+|---|---|
+| arcs | one timing group for each input, output and output edge, with only that edge's delay and slew tables, under a `when` on the other inputs that holds in each of its side states (A to Q rising when B, falling when !B); a state-holding arc without a `when` stops the Liberty writer |
+| function | a `statetable` over the inputs and nodes, and each output's `state_function` |
+| internal energy | energy from VDD over the toggle, less the leakage of the state that follows and less C VDD^2 of the load when the output rises, in an `internal_power` group with the timing group's `related_pin` and `when` |
+| pin capacitance | the largest charge over the pin's rising toggles, and over its falling ones, divided by VDD, at the smallest slew and load |
+| leakage | one copy of the cell for each reachable state, all in one operating point, with the outputs and the storing inner net (`qn`) started at their levels; each `when` names the inputs and outputs, and a copy that settles in another state stops the characteriser |
+
 ## Table indices
 
 | index | values | reason |
@@ -41,7 +63,7 @@ Every run has its own folder under `build/char/CORNER/CELL/`, holding the deck, 
 Runs are spread over one worker for each core, and each ngspice run uses one thread.
 
 For `ids_inv_1` and `ids_tap_1` a corner takes 7 runs: 5 slews of the inverter's input and one leakage run for each cell.
-In the CI run at commit f3f37fb on this machine (8 cores), the characteriser took 2.1 s at tt and 2.4 s at ss.
+Each C-element adds 6 runs: its sequence at 5 slews and one leakage run.
 
 ## Reading the tables
 
@@ -53,4 +75,7 @@ At a 3 ns input slew and a 2 fF load the tt `cell_fall` entry is -0.012 ns, beca
 ## Verilog delays and datasheets
 
 `char/verilog_delays.py` writes the `specify` block of each model from the tt Liberty, at the second slew (0.1 ns) and the second load (8 fF), and names that entry beside each delay.
+Where the rise and the fall of one pin pair come from separate timing groups, as in a C-element, the path takes each from its own group, and the slowest where several groups hold one edge.
 `char/datasheet.py` writes `doc/datasheets/CELL.md` from the committed Liberty at the same slew and load, and places the nearest kit cell beside ours, read from the kit's typical Liberty (1.20 V, 25 C).
+The kit has no C-element, so each C-element's page places the other C-element and `sg13g2_dlhq_1`, the kit's nearest state-holding cell, beside it, with the latch's D to Q arc beside A to Q.
+Each page lists the device sizes of the schematic netlist with the reason for each.
