@@ -38,6 +38,34 @@ def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 6)
 
 
+class Diffusion:
+    """A source or drain region of a strip. Contacts fill one column, limited to
+    low .. high when given. gate_at widens the region so that the next gate
+    starts there, to line gates up with another strip."""
+
+    def __init__(self, contacted=True, low=None, high=None, gate_at=None):
+        self.contacted = contacted
+        self.low, self.high = low, high
+        self.gate_at = gate_at
+
+
+class Gate:
+    def __init__(self, kind, left, right, bottom, top):
+        self.kind = kind
+        self.left, self.right = left, right
+        self.bottom, self.top = bottom, top
+
+
+class Strip:
+    """Gates in x order; regions as (left, right, contact column or None)."""
+
+    def __init__(self, kind):
+        self.kind = kind
+        self.gates = []
+        self.regions = []
+        self.right = None
+
+
 class Cell:
     """One cell of the template: sizes in um, origin at the bottom-left corner."""
 
@@ -179,11 +207,170 @@ class Cell:
             self.box("pSD", *self.psd_pmos)
         return columns
 
-    def gate_contact(self, kind, x_centre):
-        row = self.rules[f"template.{kind}_contact_row"]
+    def gate_contact(self, kind, x_centre, y_centre=None):
+        row = self.rules[f"template.{kind}_contact_row"] if y_centre is None else y_centre
         half = self.rules["kit.cont_size"] / 2
         self.box("Cont", snap(x_centre - half), snap(row - half), snap(x_centre + half), snap(row + half))
         return snap(row - half), snap(row + half)
+
+    # STRIPS
+    def strip(self, kind, left, parts):
+        """Gates in a row on one Activ, from x = left. parts alternates regions
+        (Diffusion) and device widths, beginning and ending with a region. A region
+        between devices of different widths keeps the wider Activ only around its
+        contacts, or Act.c beyond the wider gate if it has none."""
+        rules = self.rules
+        cont, to_poly, over = rules["kit.cont_size"], rules["kit.activ_cont_to_poly"], rules["kit.activ_over_cont"]
+        length, endcap = rules["template.gate_length"], rules["kit.poly_endcap"]
+        extension = rules["kit.activ_over_gate"]
+        regions, widths = parts[0::2], parts[1::2]
+        if len(regions) != len(widths) + 1:
+            raise RuleError(f"{self.name}: a strip needs a region on both sides of every gate")
+
+        def span(width):
+            if kind == "nmos":
+                bottom = rules["template.nmos_bottom"]
+                return bottom, snap(bottom + width)
+            top = rules["template.pmos_top"]
+            return snap(top - width), top
+
+        activ = db.Region()
+        strip = Strip(kind)
+        x = left
+        for index, region in enumerate(regions):
+            before = widths[index - 1] if index > 0 else None
+            after = widths[index] if index < len(widths) else None
+            sides = [w for w in (before, after) if w is not None]
+            step = len(sides) == 2 and before != after
+            width = self.region_width(region, before, after)
+            if region.gate_at is not None:
+                width = max(width, region.gate_at - x)
+            width = snap(width)
+            right = snap(x + width)
+
+            if region.contacted:
+                if before is None:
+                    column_left = x + over
+                elif after is None:
+                    column_left = right - over - cont
+                elif step and after > before:
+                    column_left = right - to_poly - cont
+                elif step:
+                    column_left = x + to_poly
+                else:
+                    column_left = x + (width - cont) / 2
+                column_left = snap(column_left)
+
+            low, high = span(min(sides))
+            activ.insert(self.box_um(x, low, right, high))
+            if step:
+                wide_left = before > after
+                if region.contacted:
+                    edge = column_left + cont + over if wide_left else column_left - over
+                else:
+                    edge = x + extension if wide_left else right - extension
+                tall_low, tall_high = span(max(sides))
+                if wide_left:
+                    activ.insert(self.box_um(x, tall_low, snap(edge), tall_high))
+                else:
+                    activ.insert(self.box_um(snap(edge), tall_low, right, tall_high))
+            if region.contacted:
+                bottom, top = span(max(sides))
+                bottom, top = snap(bottom + over), snap(top - over)
+                if region.low is not None:
+                    bottom = max(bottom, region.low)
+                if region.high is not None:
+                    top = min(top, region.high)
+                y_low, y_high = self.contacts("Cont", column_left, bottom, column_left + cont, top)
+                column = (column_left, y_low, snap(column_left + cont), y_high)
+                strip.regions.append((x, right, column))
+            else:
+                strip.regions.append((x, right, None))
+            x = right
+
+            if after is not None:
+                low, high = span(after)
+                activ.insert(self.box_um(x, low, snap(x + length), high))
+                self.box("GatPoly", x, snap(low - endcap), snap(x + length), snap(high + endcap))
+                strip.gates.append(Gate(kind, x, snap(x + length), low, high))
+                x = snap(x + length)
+
+        self.region("Activ", activ.merged())
+        if kind == "pmos":
+            self.box("pSD", *self.psd_pmos)
+        strip.right = x
+        return strip
+
+    def region_width(self, region, before, after):
+        rules = self.rules
+        cont, to_poly, over = rules["kit.cont_size"], rules["kit.activ_cont_to_poly"], rules["kit.activ_over_cont"]
+        clearance, extension = rules["kit.poly_to_activ"], rules["kit.activ_over_gate"]
+        if before is None or after is None:
+            return over + cont + to_poly if region.contacted else extension
+        step = before != after
+        if region.contacted:
+            return to_poly + cont + over + clearance if step else 2 * to_poly + cont
+        return max(rules["kit.gate_space_hv"], extension + clearance) if step else rules["kit.gate_space_hv"]
+
+    def strip_length(self, parts):
+        regions, widths = parts[0::2], parts[1::2]
+        total = len(widths) * self.rules["template.gate_length"]
+        for index, region in enumerate(regions):
+            before = widths[index - 1] if index > 0 else None
+            after = widths[index] if index < len(widths) else None
+            total += self.region_width(region, before, after)
+        return snap(total)
+
+    def line_up(self, left, *strips):
+        """Widen regions of strips with the same number of gates, so that their
+        gates start at the same x. Returns the end of the longest strip."""
+        length = self.rules["template.gate_length"]
+        x = left
+        count = len(strips[0][1::2])
+        for index in range(count + 1):
+            width = 0
+            for parts in strips:
+                widths = parts[1::2]
+                before = widths[index - 1] if index > 0 else None
+                after = widths[index] if index < count else None
+                width = max(width, self.region_width(parts[2 * index], before, after))
+            x = snap(x + width)
+            if index < count:
+                for parts in strips:
+                    parts[2 * index].gate_at = x
+                x = snap(x + length)
+        return x
+
+    def contact_gate(self, gate, y_centre=None, x_centre=None):
+        """A contact on a strip's gate, its poly drawn out to reach it."""
+        rules = self.rules
+        x_centre = snap((gate.left + gate.right) / 2) if x_centre is None else x_centre
+        low, high = self.gate_contact(gate.kind, x_centre, y_centre)
+        reach = rules["kit.poly_over_cont"]
+        if gate.kind == "nmos":
+            self.box("GatPoly", gate.left, gate.top, gate.right, snap(high + reach))
+        else:
+            self.box("GatPoly", gate.left, snap(low - reach), gate.right, gate.bottom)
+        half = rules["kit.cont_size"] / 2
+        return snap(x_centre - half), low, snap(x_centre + half), high
+
+    # POLY WIRING
+    def jumper(self, x_start, x_end, y_centre):
+        """A straight GatPoly run with a contact centred on each end, for one net
+        to pass under the Metal1 of another."""
+        rules = self.rules
+        half = rules["kit.cont_size"] / 2
+        pad = half + rules["kit.poly_over_cont"]
+        x_start, x_end = sorted((x_start, x_end))
+        self.box("GatPoly", snap(x_start - pad), snap(y_centre - pad), snap(x_end + pad), snap(y_centre + pad))
+        ends = []
+        for x in (x_start, x_end):
+            self.box("Cont", snap(x - half), snap(y_centre - half), snap(x + half), snap(y_centre + half))
+            ends.append((snap(x - half), snap(y_centre - half), snap(x + half), snap(y_centre + half)))
+        return ends
+
+    def box_um(self, left, bottom, right, top):
+        return db.Box(self.um(left), self.um(bottom), self.um(right), self.um(top))
 
     def write(self, path):
         self.layout.write(str(path))
