@@ -31,6 +31,21 @@ def rect(box):
     return f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"
 
 
+def reach(region, metal, contacts, poly, diffusion):
+    """Poly and diffusion of the net that region belongs to. The net is followed
+    through contacts, so a pin wired through a poly jumper counts every gate."""
+    net_metal = region.dup()
+    while True:
+        touched = contacts.interacting(net_metal)
+        net_poly = poly.interacting(touched)
+        net_diffusion = diffusion.interacting(touched)
+        touched = contacts.interacting(net_poly) + contacts.interacting(net_diffusion)
+        grown = metal.merged().interacting(touched) + net_metal
+        if grown.merged().area() == net_metal.merged().area():
+            return net_poly, net_diffusion
+        net_metal = grown.merged()
+
+
 def abstract(gds, verilog, rules):
     layout = db.Layout()
     layout.read(str(gds))
@@ -77,9 +92,9 @@ def abstract(gds, verilog, rules):
             if name not in kinds:
                 raise RuleError(f"{verilog} does not declare the pin {name}")
             lines += [f"    DIRECTION {kinds[name]} ;", "    USE SIGNAL ;"]
-            touched = contacts.interacting(region)
-            gate_area = gates.interacting(poly.interacting(touched)).area() / 1e6
-            diff_area = diffusion.interacting(touched).area() / 1e6
+            reached_poly, reached_diffusion = reach(region, metal, contacts, poly, diffusion)
+            gate_area = gates.interacting(reached_poly).area() / 1e6
+            diff_area = reached_diffusion.area() / 1e6
             if gate_area:
                 lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate_area:.4f} LAYER Metal1 ;"]
             if diff_area:
