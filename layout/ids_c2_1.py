@@ -25,9 +25,8 @@ def draw(cell):
     vdd_bottom = snap(keeper_p + cont / 2 + space + endcap)
 
     # DEVICES
-    # B and A stacks, their qn drain, the keeper and the output inverter. The
-    # strip ends where the ring allows, which puts the A and B contacts under
-    # their tracks.
+    # The strip ends where the ring allows, which puts the A and B contacts
+    # under their tracks.
     n_parts = [Diffusion(), INPUT_NMOS, Diffusion(False), INPUT_NMOS, Diffusion(), KEEPER, Diffusion(False),
                KEEPER, Diffusion(False), KEEPER, Diffusion(high=vss_top), OUTPUT_NMOS, Diffusion()]
     left = snap(cell.width - rules["hardening.ring_width"] - rules["kit.activ_space"] - cell.strip_length(n_parts))
@@ -54,7 +53,6 @@ def draw(cell):
         cell.pin(net, track - half_pin, low - endcap, track + half_pin, high + endcap)
 
     # QN
-    # The drains and the output inverter's gates join across the channel.
     cell.box("Metal1", qn_n[0], qn_n[1] - endcap, qn_n[2], qn_p[3] + endcap)
     x = snap(mn3.left + poly_over + cont / 2)
     low = cell.contact_gate(mn3, nmos_row, x)[1]
@@ -64,7 +62,6 @@ def draw(cell):
     cell.box("Metal1", qn_n[0], channel - cont / 2, x + cont / 2, channel + cont / 2)
 
     # KEEPER
-    # One poly bar above the three series NMOS takes a single contact.
     cell.box("GatPoly", mn4.left, snap(mn4.top + rules["kit.poly_endcap"]), mn6.right,
              snap(keeper_n + cont / 2 + poly_over))
     x = snap((mn5.left + mn5.right) / 2)

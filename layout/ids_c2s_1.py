@@ -68,8 +68,7 @@ def draw(cell):
     for column in (vdd_a, vdd_b):
         cell.box("Metal1", column[0], column[1] - endcap, column[2], cell.height)
 
-    # GATES
-    # Each gate column joins its NMOS and PMOS contact straight across the channel.
+    # GATE COLUMNS
     def column_x(gate, track=None):
         middle = snap((gate.left + gate.right) / 2)
         if track is None:
