@@ -51,12 +51,14 @@ SIZING = {
         ("MN1 MN2 MP1 MP2", "The stacks take the template's widest fingers (1.2 um NMOS, 2.8 um PMOS). Two in series "
                             "they drive about as hard as the inverter, and they must overpower the keeper."),
         ("MN3 MP3", "The output inverter is `ids_inv_1`'s, so Q drives like the library's inverter."),
-        ("MN4 MN5 MN6", "The NMOS keeper is three 0.3 um devices in series. Against the PMOS stack it leaves qn at no "
-                        "less than 0.87 of VDD at every corner (tt, ss, ff, sf, fs) at -40 C and 125 C from 3.6 V "
-                        "down to 0.7 V. One device left it at 0.09 of VDD at fs, -40 C, 0.9 V, because the "
-                        "stacked PMOS are slowest there."),
-        ("MP4", "The PMOS keeper is one 0.3 um device. The NMOS stack pulls qn to no more than 0.07 of VDD against "
-                "it over the same range."),
+        ("MN4 MN5 MN6", "The NMOS keeper is three 0.3 um devices in series. Against the PMOS stack it leaves qn at "
+                        "0.87 of VDD or more at every corner (tt, ss, ff, sf, fs) at -40 C and 125 C from 3.6 V down "
+                        "to 0.8 V, and at 0.77 at 0.7 V (fs, -40 C). At 0.6 V it holds at tt, ss and ff, and wins at "
+                        "fs, -40 C (qn at 0.24 of VDD). In a schematic-level deck one 0.3 um device left qn at 0.09 "
+                        "of VDD at fs, -40 C, 0.9 V, because the stacked PMOS are weakest there."),
+        ("MP4", "The PMOS keeper is one 0.3 um device. The NMOS stack pulls qn to 0.07 of VDD or less against it "
+                "from 3.6 V down to 0.8 V, and 0.10 at 0.7 V. At 0.6 V it holds at tt, ss and ff, and wins at sf "
+                "(qn at 0.98 of VDD at -40 C and 0.77 at 125 C)."),
     ],
     "ids_c2s_1": [
         ("MN1 MN2 MP1 MP2", "The first series pair of each network takes the widest fingers, so the switching "
@@ -67,7 +69,9 @@ SIZING = {
         ("MN6 MP6", "The output inverter is `ids_inv_1`'s, so Q drives like the library's inverter."),
     ],
 }
-KEEPER_RUN = {"ids_c2_1": "The keeper figures are those of `tests/cases/ids_c2_1_keeper.sp` on the extracted netlist."}
+KEEPER_RUN = {"ids_c2_1": "The keeper figures come from `tests/cases/ids_c2_1_keeper.sp` on the extracted netlist at "
+                           "b88bf94, at the points that `tests/test_c_elements.py` runs. The output Q is held by a "
+                           "source at its level before the stack switches, so the keeper is fully on."}
 
 
 def at(group, slew=SLEW, load=LOAD):

@@ -26,7 +26,13 @@ LEVELS = {"q1_a_up": 0, "q2_b_up": 1, "q3_a_down": 1, "q4_b_down": 0,
           "q5_b_up": 0, "q6_a_up": 1, "q7_b_down": 1, "q8_a_down": 0}
 
 
-KEEPER = NOMINAL + SAGGING + [("mos_ff", -40, 3.6), ("mos_fs", -40, 3.6)]
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+KEEPER = NOMINAL + [(f"mos_{process}", temp, vdd) for process, temp, vdd in
+                    itertools.product(PROCESSES, (-40, 125), (3.6, 1.2, 0.9, 0.8, 0.7))]
+KEEPER += [(f"mos_{process}", temp, 0.6) for process, temp in itertools.product(("tt", "ss", "ff"), (-40, 125))]
+# At 0.6 V the skewed corners lose the fight: the PMOS stack at fs, -40 C, and
+# the NMOS stack at sf. The supply sag runs at ss, where it holds.
+LOST = [("mos_fs", -40, 0.6), ("mos_sf", -40, 0.6), ("mos_sf", 125, 0.6)]
 
 
 def switching(folder, cell, section, temp, vdd):
@@ -48,7 +54,7 @@ def runs(tmp_path_factory):
         found = {(cell, *point): pool.submit(switching, folder / f"{cell}_{point[0]}_{point[1]}_{point[2]:g}", cell, *point)
                  for cell in C_ELEMENTS for point in NOMINAL + SAGGING}
         found |= {("keeper", *point): pool.submit(keeper, folder / f"keeper_{point[0]}_{point[1]}_{point[2]:g}", *point)
-                  for point in KEEPER}
+                  for point in KEEPER + LOST}
         return {key: future.result() for key, future in found.items()}
 
 
@@ -60,7 +66,8 @@ def test_c_element_switches_both_ways(runs, cell, section, temp, vdd):
     assert wrong == {}
 
 
-@pytest.mark.parametrize("section, temp, vdd", KEEPER)
+@pytest.mark.parametrize("section, temp, vdd", KEEPER + [pytest.param(*point, marks=pytest.mark.xfail(
+    strict=True, reason="the keeper wins at 0.6 V at the skewed corners")) for point in LOST])
 def test_keeper_is_overpowered(runs, section, temp, vdd):
     up, down = runs["keeper", section, temp, vdd]
     assert up >= 0.75
