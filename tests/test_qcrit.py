@@ -215,10 +215,8 @@ def inverter_drive(corner):
             if name == "current":
                 found[name] = abs(engine.vectors(["vforce#branch"])["vforce#branch"][0])
             else:
-                engine.lines = []
-                engine.library.ngSpice_Command(b"print v(y)")
-                real, imaginary = re.search(r"v\(y\)\s*=\s*(\S+),(\S+)", "\n".join(engine.lines)).groups()
-                found[name] = (1 / complex(float(real), float(imaginary))).imag / (2 * math.pi * 1e10)
+                engine.command("let capacitance = imag(1 / v(y)) / (2 * pi * real(frequency))")
+                found[name] = engine.vectors(["capacitance"])["capacitance"][0]
             engine.command("destroy all")
         finally:
             engine.remove(title)
@@ -237,11 +235,11 @@ def test_inverter_against_a_fixed_step_and_a_hand_estimate(tmp_path, monkeypatch
     fixed.run()
     assert found.charge == pytest.approx(fixed.results[0].charge, rel=0.1)
 
-    # Y is held by a PMOS whose current at VDD/2 carries about ten times
-    # C VDD/2 over the pulse, so C V/2 alone is far too low. The strike must
-    # outrun that current at its peak, 0.697 Q / (tf - tr), and carry the
-    # node's own charge besides.
+    # Y is held by a PMOS that supplies several times C VDD/2 over the pulse,
+    # so C V/2 alone is far too low. The strike must outrun that current at
+    # its peak, 0.697 Q / (tf - tr), and carry the node's own charge besides.
     current, capacitance, vdd = inverter_drive(corner)
+    assert 1e-15 < capacitance < 20e-15
     peak = math.exp(-math.log(10) / 9) - math.exp(-10 * math.log(10) / 9)
     assert peak == pytest.approx(0.697, abs=1e-3)
     estimate = current * (qcrit.FALL - qcrit.RISE) / peak + capacitance * vdd / 2
