@@ -27,6 +27,8 @@ class Walk:
     steps: list
     netlist: Path = None
     folder: Path = None
+    settle: float = SETTLE
+    loads: list = field(default_factory=lambda: list(cells.LOADS))
     ramp: float = 0.0
     results: list = field(default_factory=list)
 
@@ -35,7 +37,7 @@ class Walk:
 
     def begins(self, index):
         """Start of the input ramp of one toggle, in ns."""
-        return START + index * (self.ramp + SETTLE)
+        return START + index * (self.ramp + self.settle)
 
     @property
     def stop(self):
@@ -74,13 +76,16 @@ def walk_deck(task, instance):
              ".include cell.spice", f".temp {temp}", f"vvdd vdd 0 {vdd}"]
     lines += [f"v{pin.lower()} {pin.lower()} 0 pwl({wave})" for pin, wave in waves(task, vdd).items()]
     lines += [instance]
-    lines += [f"c{output.lower()} {output.lower()} 0 {cells.LOADS[0]}p" for output in outputs]
+    lines += [f"c{output.lower()} {output.lower()} 0 {task.loads[0]}p" for output in outputs]
     vectors = " ".join([f"v({name.lower()})" for name in inputs + outputs] + ["i(vvdd)"]
                        + [f"i(v{pin.lower()})" for pin in inputs])
+    # The largest step grows with the settling time, so that a slow walk at a
+    # low supply keeps the same number of points a toggle.
+    step = MAX_STEP * task.settle / SETTLE
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    for index, load in enumerate(cells.LOADS):
+    for index, load in enumerate(task.loads):
         lines += [f"alter c{output.lower()} = {load}p" for output in outputs]
-        lines += [f"tran {MAX_STEP / 5:g}n {task.stop:.6g}n 0 {MAX_STEP:g}n", f"wrdata out{index}.txt {vectors}"]
+        lines += [f"tran {step / 5:g}n {task.stop:.6g}n 0 {step:g}n", f"wrdata out{index}.txt {vectors}"]
     lines += [f"echo {spice.FINISHED}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -129,7 +134,7 @@ def read_walk(task):
     vdd = cells.CORNERS[task.corner][1]
     count = len(cells.CELLS[task.cell]["inputs"])
     task.results = []
-    for index, load in enumerate(cells.LOADS):
+    for index, load in enumerate(task.loads):
         try:
             columns = spice.read_columns(task.folder / f"out{index}.txt",
                                          2 + 2 * count + len(cells.CELLS[task.cell]["outputs"]))

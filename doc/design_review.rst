@@ -30,12 +30,12 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - Critical-charge bisection struck p+-only nodes downwards and ended at its bound with no outcome.
      - high
      - Polarity follows the struck junction; 1 fC to 1 pC in 8 log steps; no flip at 1 pC is reported as "> 1 pC".
-     - Not built yet (``qcrit_*`` benches). Test cases at both ends of the range and a non-converging case.
+     - ``benches/qcrit/`` and the benches ``qcrit_inv``, ``qcrit_c2`` and ``qcrit_c2s`` at tt and ss, which re-simulate every node at Q/2 and 2Q (``half_flips``, ``double_misses``). ``tests/test_qcrit.py`` has stand-in thresholds just inside and outside 1 fC and 1 pC, a node above the range that keeps its 1 pC evidence, and a run that does not converge. The benches of the DIMS and threshold cells are not built yet.
    * - R4
      - Critical-charge runs at 16 steps for every node and state exceed the CI budget many times over.
      - high
      - One bisection for each node, a screen at the least charge for the other states, adaptive time step, one session per cell and state.
-     - Not built yet. The stage times that ``.ci/run`` prints.
+     - Each ``qcrit_*`` bench prints its probe count and time for each corner (``probes``, ``seconds``), and ``.ci/run`` prints the stage times. The benches of the larger cells are not built yet, so the whole count is not measured.
    * - R5
      - HR.DRAIN on output drains only passes a layout where two C-elements of opposite halves hold 0 about 1 um apart.
      - medium-high
