@@ -33,10 +33,18 @@ def test_transistor_area_of_a_bad_netlist_fails(tmp_path):
 
 def test_least_charge_in_both_orders():
     for first, second in (("34.29", "55.7"), ("55.7", "34.29")):
-        charges = {("c", "tt"): {"a": (first, "A=1", "down"), "b": (second, "A=0", "up"), "k": ("never exposed", "", "")}}
+        charges = {("c", "tt"): {"a": (first, "A=1", "down", {"A=1"}), "b": (second, "A=0", "up", {"A=0"}),
+                                 "k": ("never exposed", "", "", set())}}
         assert compare.least(charges, "c", "tt") == 34.29
     with pytest.raises(CompareError, match="no node"):
-        compare.least({("c", "tt"): {"k": ("never exposed", "", "")}}, "c", "tt")
+        compare.least({("c", "tt"): {"k": ("never exposed", "", "", set())}}, "c", "tt")
+
+
+def test_joint_pairs_share_a_state():
+    charges = {("c", corner): {"a": ("1", "S1", "down", {"S1", "S2"}), "b": ("2", "S2", "up", {"S2"}),
+                               "c": ("3", "S3", "up", {"S3"}), "k": ("never exposed", "", "", set())}
+               for corner in ("tt", "ss")}
+    assert compare.joint_pairs(charges, "c") == {("a", "b"): {"S2"}}
 
 
 def test_switching_figures_against_the_liberty(tmp_path):

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import itertools
 import math
 import os
 import re
@@ -10,10 +11,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-sys.path[:0] = [str(ROOT / "char"), str(ROOT / "benches" / "supply")]
+sys.path[:0] = [str(ROOT / "char"), str(ROOT / "benches" / "supply"), str(ROOT / "benches" / "spacing")]
 import cells  # noqa: E402
 import characterise  # noqa: E402
 import lowest_vdd  # noqa: E402
+import node_spacing  # noqa: E402
 import walks  # noqa: E402
 
 CELLS = ["ids_c2_1", "ids_c2s_1"]
@@ -89,7 +91,8 @@ def lowest_common(netlists, runs):
 
 # CRITICAL CHARGE
 def critical_charges(cell, corner, netlist, folder):
-    """{node: (critical charge text, weakest state, pull)} from a run of the qcrit bench by hand."""
+    """{node: (critical charge text, weakest state, pull, states exposed in)}
+    from a run of the qcrit bench by hand."""
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "qcrit" / "qcrit.py"), cell, "--netlist", str(netlist),
                            "--corner", corner, "--out", str(folder)], capture_output=True, text=True)
     if done.returncode != 0:
@@ -100,10 +103,36 @@ def critical_charges(cell, corner, netlist, folder):
         raise CompareError(f"{cell} at {corner}: the qcrit bench wrote no nodes.csv")
     found = {}
     for row in rows:
-        if not {"node", "critical_fc", "weakest_state", "pull"} <= set(row):
+        if not {"node", "critical_fc", "weakest_state", "pull", "exposed_in"} <= set(row):
             raise CompareError(f"{cell} at {corner}: nodes.csv lacks a column")
-        found[row["node"]] = (row["critical_fc"], row["weakest_state"], row["pull"])
+        exposed = {" ".join(item.split()[:-1]) for item in row["exposed_in"].split(";") if item.strip()}
+        found[row["node"]] = (row["critical_fc"], row["weakest_state"], row["pull"], exposed)
     return found
+
+
+# DISTANCES
+def joint_pairs(charges, cell):
+    """Pairs of nodes that some held state leaves open to a strike at both, at
+    either corner, so one particle that reaches both pushes the state the same
+    way twice."""
+    pairs = {}
+    for corner in ("tt", "ss"):
+        nodes = charges[cell, corner]
+        for first, second in itertools.combinations(sorted(nodes), 2):
+            common = nodes[first][3] & nodes[second][3]
+            if common:
+                pairs.setdefault(tuple(sorted((first, second), key=str.lower)), set()).update(common)
+    return pairs
+
+
+def distances(cell, gds, schematic):
+    """{(node, node): um} between the source and drain diffusions of every
+    pair of struck nodes, measured from the GDS."""
+    try:
+        _, rows = node_spacing.struck_pairs(gds, schematic)
+    except node_spacing.SpacingError as error:
+        raise CompareError(str(error))
+    return {tuple(sorted((first, second), key=str.lower)): um for first, second, um in rows}
 
 
 # REPORT
@@ -112,13 +141,13 @@ def number(value, form):
 
 
 def least(charges, cell, corner):
-    values = [float(text) for text, _, _ in charges[cell, corner].values() if re.fullmatch(r"[\d.]+", text)]
+    values = [float(text) for text, *_ in charges[cell, corner].values() if re.fullmatch(r"[\d.]+", text)]
     if not values:
         raise CompareError(f"{cell} at {corner}: no node has a critical charge in the range")
     return min(values)
 
 
-def report(areas, tt, low, vdd_low, lows, charges, capacitance, run):
+def report(areas, tt, low, vdd_low, lows, charges, capacitance, spacing, run):
     standard, symmetric = CELLS
     ratio = {corner: least(charges, symmetric, corner) / least(charges, standard, corner) for corner in ("tt", "ss")}
 
@@ -190,7 +219,25 @@ def report(areas, tt, low, vdd_low, lows, charges, capacitance, run):
     unknown = {node for key in charges for node in charges[key]} - set(ROLES)
     if unknown:
         raise CompareError(f"nodes with no role in the report: {', '.join(sorted(unknown))}")
-    lines += ["", "## Runs", "", f"- {run}"]
+
+    lines += ["", "## Distance between nodes that one strike can upset together", "",
+              "A pair of nodes matters where some held state leaves both open to a strike, so that one particle whose "
+              "charge reaches both pushes the stored state the same way at each. The distance is the least edge-to-edge "
+              "distance between the two nodes' source and drain diffusions, measured from the GDS by "
+              "`benches/spacing/node_spacing.py`, which names the layout nets by comparing the extracted layout with "
+              "the schematic. Pairs of nodes that no state exposes together are left out.", ""]
+    for cell in CELLS:
+        pairs = joint_pairs(charges, cell)
+        lines += [f"`{cell}`:", "", "| nodes | distance (um) | critical charges at tt (fC) | states that expose both |",
+                  "|---|---|---|---|"]
+        for (first, second), states in sorted(pairs.items(), key=lambda item: spacing[cell].get(item[0], 0)):
+            if (first, second) not in spacing[cell]:
+                raise CompareError(f"{cell}: no distance between {first} and {second}")
+            tt_charges = ", ".join(charges[cell, "tt"][node][0] for node in (first, second))
+            lines.append(f"| {first}, {second} | {spacing[cell][first, second]:.3f} | {tt_charges} | "
+                         f"{'; '.join(sorted(states))} |")
+        lines.append("")
+    lines += ["## Runs", "", f"- {run}"]
     return "\n".join(lines) + "\n"
 
 
@@ -213,6 +260,8 @@ def main():
         areas = {cell: (transistor_area(Path(args.schematics) / f"{cell}.spice"),
                         characterise.liberty.area(Path(args.lef) / f"{cell}.lef")) for cell in CELLS}
         library = characterise.liberty.read(ROOT / "lib" / f"{cells.CORNERS['tt'][3]}.lib")
+        spacing = {cell: distances(cell, ROOT / "build" / "gds" / f"{cell}.gds", Path(args.schematics) / f"{cell}.spice")
+                   for cell in CELLS}
         capacitance = {cell: float(library.find("cell", cell).find("pin", "A").get("capacitance")) for cell in CELLS}
         vdd_low, lows = lowest_common(args.netlists, runs)
         cells.CORNERS["low"] = ("mos_tt", vdd_low, 25, "low")
@@ -228,7 +277,7 @@ def main():
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     run = (f"`benches/c_elements/compare.py` at {commit or 'no git commit'}, {time.monotonic() - started:.0f} s with "
            f"{args.workers} workers, on `build/extracted`.")
-    Path(args.out).write_text(report(areas, tt, low, vdd_low, lows, charges, capacitance, run))
+    Path(args.out).write_text(report(areas, tt, low, vdd_low, lows, charges, capacitance, spacing, run))
     print(f"wrote {args.out}")
 
 

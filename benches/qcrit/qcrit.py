@@ -423,7 +423,8 @@ class Bench:
         for result in self.results:
             row = {"node": result.node, "junctions": result.junctions, "states": len(result.exposed),
                    "weakest_state": "", "pull": "", "critical_fc": "", "half_fc": "", "at_half": "",
-                   "double_fc": "", "at_double": "", "margin_v": "", "peak_v": "", "probes": result.probes}
+                   "double_fc": "", "at_double": "", "margin_v": "", "peak_v": "", "probes": result.probes,
+                   "exposed_in": "; ".join(f"{label} {pull}" for label, pull in result.exposed)}
             if not result.exposed:
                 row["critical_fc"] = "never exposed"
             elif result.charge is None:
@@ -457,8 +458,8 @@ class Bench:
                  f"{found['seconds']:.1f} s.",
                  f"The least critical charge is {self.summary()}.", "",
                  "| node | junctions | states | weakest state | pull | critical charge (fC) | half (fC) | at half "
-                 "| double (fC) | at double | margin at 1 pC (V) | peak at 1 pC (V) | probes |",
-                 "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                 "| double (fC) | at double | margin at 1 pC (V) | peak at 1 pC (V) | probes | exposed in |",
+                 "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         lines += ["| " + " | ".join(str(value) for value in row.values()) + " |" for row in rows]
         lines += ["", "Each node's voltage in each held state, and the pull of a strike that can upset it there.", "",
                   "| state | " + " | ".join(self.netlist.names[node] for node in self.chosen) + " |",

@@ -1,11 +1,13 @@
 # Benches
 
-Each bench runs ngspice on the extracted netlists and prints its figures as `name = number`.
+Each bench runs ngspice or Icarus on the extracted netlists or models and prints its figures as `name = number`.
 
 | bench | folder | state |
 |---|---|---|
-| lowest switching supply of the C-elements | `supply/` | written; `doc/reports/c_element_supply.md` is its report |
-| `qcrit_CELL` | `qcrit/` | not written yet |
+| `qcrit_CELL`, critical charge of each node | `qcrit/` | `qcrit_inv`, `qcrit_c2` and `qcrit_c2s` run in the sign-off |
+| distance between the diffusions of named nodes | `spacing/` | written |
+| the two C-elements side by side | `c_elements/` | writes `doc/reports/c_elements.md` |
+| lowest switching supply of the C-elements | `supply/` | writes `doc/reports/c_element_supply.md` |
 | `sequences_CELL` | `sequences/` | not written yet |
 | `completion`, `sag`, `upset`, `upset_spice` | | not written yet |
 

@@ -1,8 +1,10 @@
 # The two C-elements side by side
 
 The DIMS cells (`ids_xor2_1`, `ids_fas_1`) and the adder's joins are built from the symmetric C-element `ids_c2s_1`.
-Its feedback sits inside the pull networks, so no device fights a keeper. It switches at a lower supply than `ids_c2_1` at the skewed corners, it is faster, and its least critical charge is about 1.6 times that of `ids_c2_1`, because a struck inner node is restored by a 1.2 um or 0.6 um series path rather than by a 0.3 um keeper.
-It costs about a quarter more area, about 60 % more input capacitance and a little more energy and leakage, which the hardened dual-rail logic can afford. `ids_c2_1` stays in the library for the completion tree, where its smaller load on the OR gates matters and a flip can only delay CD.
+Its feedback sits inside the pull networks, so no device fights a keeper, and a struck inner node is restored through a series path of 0.6 um to 1.2 um devices rather than through a 0.3 um keeper.
+Its least critical charge is 1.63 times that of `ids_c2_1` at tt and 1.67 times at ss, its average delay at 3.3 V is 10 % shorter, and at the skewed corners it switches at a lower supply (`doc/reports/c_element_supply.md`).
+It costs 23 % more cell area, 60 % more capacitance on A, 9 % more switching energy and 22 % more leakage at 3.3 V.
+`ids_c2_1` stays where the plan places it, in the completion tree, where its smaller input capacitance loads the OR gates less.
 
 ## Table 1 of A Study on Self-Timed Asynchronous Subthreshold Logic, again
 
@@ -17,6 +19,8 @@ Leakage is the mean over the six held states. The low supply, 0.61 V, is the low
 | average delay (ps) | 190.7 | 171.0 | 55752.4 | 39889.0 |
 | average switching energy (fJ) | 149.9 | 163.8 | 4.6 | 3.6 |
 | average leakage (pW) | 1.26 | 1.54 | 0.081 | 0.103 |
+
+In Table 1 the symmetric form has more transistor area, less delay, more energy and more leakage. At 3.3 V ours agree in transistor area, delay, energy, leakage.
 
 Each arc's delay, in ps:
 
@@ -42,6 +46,34 @@ The least charge that flips each node, from `benches/qcrit/` on the extracted ne
 | k1 | keeper series node | never exposed | - | never exposed | - |
 | k2 | keeper series node | never exposed | - | never exposed | - |
 
+## Distance between nodes that one strike can upset together
+
+A pair of nodes matters where some held state leaves both open to a strike, so that one particle whose charge reaches both pushes the stored state the same way at each. The distance is the least edge-to-edge distance between the two nodes' source and drain diffusions, measured from the GDS by `benches/spacing/node_spacing.py`, which names the layout nets by comparing the extracted layout with the schematic. Pairs of nodes that no state exposes together are left out.
+
+`ids_c2_1`:
+
+| nodes | distance (um) | critical charges at tt (fC) | states that expose both |
+|---|---|---|---|
+| n1, qn | 0.450 | 34.29, 34.29 | A=1 B=0 IQ=0 |
+| p1, qn | 0.450 | 35.23, 34.29 | A=0 B=1 IQ=1 |
+| Q, qn | 2.710 | 132.2, 34.29 | A=0 B=0 IQ=0; A=0 B=1 IQ=0; A=0 B=1 IQ=1; A=1 B=0 IQ=0; A=1 B=0 IQ=1; A=1 B=1 IQ=1 |
+| n1, Q | 3.570 | 34.29, 132.2 | A=1 B=0 IQ=0 |
+| p1, Q | 3.570 | 35.23, 132.2 | A=0 B=1 IQ=1 |
+
+`ids_c2s_1`:
+
+| nodes | distance (um) | critical charges at tt (fC) | states that expose both |
+|---|---|---|---|
+| n1, Q | 0.210 | 65.52, 121.9 | A=1 B=0 IQ=0 |
+| p2, Q | 0.210 | 62.08, 121.9 | A=0 B=1 IQ=1 |
+| n1, qn | 0.450 | 65.52, 55.73 | A=1 B=0 IQ=0 |
+| n2, qn | 0.450 | 55.73, 55.73 | A=0 B=1 IQ=0 |
+| p1, qn | 0.450 | 69.16, 55.73 | A=1 B=0 IQ=1 |
+| p2, qn | 0.450 | 62.08, 55.73 | A=0 B=1 IQ=1 |
+| Q, qn | 1.000 | 121.9, 55.73 | A=0 B=0 IQ=0; A=0 B=1 IQ=0; A=0 B=1 IQ=1; A=1 B=0 IQ=0; A=1 B=0 IQ=1; A=1 B=1 IQ=1 |
+| n2, Q | 2.170 | 55.73, 121.9 | A=0 B=1 IQ=0 |
+| p1, Q | 2.170 | 69.16, 121.9 | A=1 B=0 IQ=1 |
+
 ## Runs
 
-- `benches/c_elements/compare.py` at de260aa-dirty, 26 s with 8 workers, on `build/extracted`.
+- `benches/c_elements/compare.py` at 740a7fc-dirty, 33 s with 8 workers, on `build/extracted`.
