@@ -1,7 +1,7 @@
 # Lowest supply of the C-elements
 
 The least VDD at which each C-element, loaded with 8 fF, takes every level of the sequence A up, B up, A down, B down, B up, A up, B down, A down, each toggle given 100 ns. It is bisected between 0.3 V and 3.3 V in 9 steps (about 6 mV) on the extracted netlists, and written by `benches/supply/lowest_vdd.py`.
-Run: `benches/supply/lowest_vdd.py` at b88bf94-dirty, 220 ngspice runs.
+Run: `benches/supply/lowest_vdd.py` at f667e12-dirty, 220 ngspice runs.
 
 | process | temperature (C) | `ids_c2_1` (V) | `ids_c2s_1` (V) |
 |---|---|---|---|

@@ -76,4 +76,4 @@ A pair of nodes matters where some held state leaves both open to a strike, so t
 
 ## Runs
 
-- `benches/c_elements/compare.py` at 740a7fc-dirty, 33 s with 8 workers, on `build/extracted`.
+- `benches/c_elements/compare.py` at f667e12, 27 s with 8 workers, on `build/extracted`.
