@@ -161,6 +161,8 @@ def state_arcs(cell):
     found = {}
     for vector, nodes in reachable(cell):
         for pin in CELLS[cell]["inputs"]:
+            if not allowed(cell, vector | {pin: 1 - vector[pin]}):
+                continue
             for pin_, output, edge, sense, side in toggle(cell, vector, nodes, pin)[0]:
                 sides = found.setdefault((pin_, output, edge, sense), [])
                 if side not in sides:
@@ -215,3 +217,33 @@ def statetable(cell):
         now = " ".join("H" if vector[name] else "L" for name in inputs)
         rows.append(f"{now} : {' '.join('-' for _ in nodes)} : {' '.join({1: 'H', 0: 'L', None: 'N'}[after[n]] for n in nodes)}")
     return inputs, nodes, rows
+
+
+def cover(cell):
+    """A short toggle sequence that makes every arc from every side state:
+    from each state, the nearest toggle that makes an arc not yet made, by a
+    breadth-first search in input order. The cells' fixed sequences were
+    written with it."""
+    needed = {(*arc, tuple(side.items())) for arc, sides in state_arcs(cell).items() for side in sides}
+    state, sequence, made = start(cell), [], set()
+    while made != needed:
+        queue, seen, found = [(state, [])], {key(*state)}, None
+        while queue and not found:
+            current, path = queue.pop(0)
+            for pin in CELLS[cell]["inputs"]:
+                if not allowed(cell, current[0] | {pin: 1 - current[0][pin]}):
+                    continue
+                arcs, after = toggle(cell, *current, pin)
+                if {(*arc[:4], tuple(arc[4].items())) for arc in arcs} - made:
+                    found = path + [pin]
+                    break
+                if key(*after) not in seen:
+                    seen.add(key(*after))
+                    queue.append((after, path + [pin]))
+        if not found:
+            raise SequenceError(f"{cell}: no toggle reaches the arcs still missing")
+        for pin in found:
+            arcs, state = toggle(cell, *state, pin)
+            made |= {(*arc[:4], tuple(arc[4].items())) for arc in arcs}
+        sequence += found
+    return sequence

@@ -17,6 +17,12 @@ LOOSE = {"inputs": ["A", "B", "C"], "outputs": {"Q": "IQ"},
          "nodes": {"IQ": {"set": "A&(B|C)", "reset": "!A&!B&!C"}},
          "sequence": ["A", "B", "A", "B", "A", "C", "A", "C", "B", "A", "B", "A", "C", "A", "A", "C", "B", "C", "A"]}
 
+# A C-element of A and the true rail of B_T/B_F, whose two B rails are never
+# high together.
+RAILED = {"inputs": ["A", "B_T", "B_F"], "outputs": {"Q": "IQ"},
+          "nodes": {"IQ": {"set": "A&B_T", "reset": "!A&!B_T"}},
+          "legal": "!(B_T&B_F)"}
+
 
 # STATE MODEL
 def test_c_element_arcs_and_their_side_states():
@@ -63,6 +69,25 @@ def test_missed_arc_stops_the_characteriser_with_cell_and_corner(monkeypatch, tm
     monkeypatch.setitem(cells.CELLS, "ids_c2_1", cells.CELLS["ids_c2_1"] | {"sequence": ["A", "B", "A", "B"]})
     with pytest.raises(characterise.CharacteriseError, match=r"ids_c2_1: .*never reaches A to Q rise.*\(corner ss\)"):
         characterise.characterise("ss", ["ids_c2_1"], tmp_path / "runs", 1, tmp_path)
+
+
+def test_no_arc_starts_or_ends_on_an_illegal_code(monkeypatch):
+    monkeypatch.setitem(cells.CELLS, "case_railed", RAILED)
+    arcs = cells.state_arcs("case_railed")
+    assert arcs[("B_T", "Q", "rise", "positive_unate")] == [{"A": 1, "B_F": 0, "IQ": 0}]
+    for (pin, *_), sides in arcs.items():
+        for side in sides:
+            assert cells.allowed("case_railed", side | {pin: 0}) and cells.allowed("case_railed", side | {pin: 1})
+
+
+@pytest.mark.parametrize("cell", ["ids_c2_1", "case_loose", "case_railed"])
+def test_covering_sequence_makes_every_arc(monkeypatch, cell):
+    monkeypatch.setitem(cells.CELLS, "case_loose", LOOSE)
+    monkeypatch.setitem(cells.CELLS, "case_railed", RAILED)
+    sequence = cells.cover(cell)
+    cells.check_sequence(cell, sequence)
+    if cell == "ids_c2_1":
+        assert sequence == cells.CELLS["ids_c2_1"]["sequence"]
 
 
 def test_toggle_to_an_unknown_pin_fails():
