@@ -142,13 +142,16 @@ def reachable(cell):
 
 def toggle(cell, vector, nodes, pin):
     """One input change: (arcs it makes, the state after), where each arc is
-    (pin, output, output edge, sense, side state)."""
+    (pin, output, output edge, sense, side state). The side state holds the
+    other inputs and the state nodes that the output's function reads."""
     moved = vector | {pin: 1 - vector[pin]}
     after = next_nodes(cell, moved, nodes)
     before_out, after_out = shown(cell, vector, nodes), shown(cell, moved, after)
-    side = {name: level for name, level in vector.items() if name != pin} | nodes
+    inputs = {name: level for name, level in vector.items() if name != pin}
     made = []
-    for output in CELLS[cell]["outputs"]:
+    for output, function in CELLS[cell]["outputs"].items():
+        read = set(re.findall(r"[A-Za-z_]\w*", function))
+        side = inputs | {node: level for node, level in nodes.items() if node in read}
         if before_out[output] != after_out[output]:
             edge = "rise" if after_out[output] else "fall"
             sense = "positive_unate" if after_out[output] == moved[pin] else "negative_unate"

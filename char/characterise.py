@@ -15,7 +15,7 @@ import liberty  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 import walks  # noqa: E402
-from walks import MAX_STEP, SETTLE, START  # noqa: E402
+from walks import MAX_STEP, OPTIONS, SETTLE, START  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -78,7 +78,7 @@ def edges_deck(task):
     points = [(0, 0), (task.rise_at - half, 0), (task.rise_at + half, vdd), (task.fall_at - half, vdd),
               (task.fall_at + half, 0)]
     wave = " ".join(f"{moment:.6g}n {volts:g}" for moment, volts in points)
-    lines = [f"* {task.where()}", spice.models(section), ".include cell.spice", f".temp {temp}",
+    lines = [f"* {task.where()}", spice.models(section), ".include cell.spice", f".temp {temp}", OPTIONS,
              f"vvdd vdd 0 {vdd}", f"v{task.pin.lower()} {task.pin.lower()} 0 pwl({wave})"]
     lines += [f"v{pin.lower()} {pin.lower()} 0 {level * vdd}" for pin, level in task.side.items()]
     lines += [instance(task.cell, task.netlist, nodes)]
@@ -146,7 +146,8 @@ def run_edges(task):
                     slew = measure.transition(moments, vout, vdd, out_edge, after=start) / nano
                 except measure.MeasureError as error:
                     raise CharacteriseError(f"{task.where(load)}: {output} after {task.pin} {in_edge}: {error}")
-                point["outputs"].setdefault(output, {})[out_edge] = {"delay": found, "slew": slew, "in_edge": in_edge}
+                point["outputs"].setdefault(output, {})[out_edge] = {"delay": found, "slew": slew, "in_edge": in_edge,
+                                                                     "end": float(np.interp(stop, moments, vout))}
         task.results.append(point)
     return task
 
@@ -193,7 +194,7 @@ def tables(corner, names, tasks, leakage):
                         standing = entry["leakage"][cells.when({name: after[name] for name in cells.CELLS[cell]["inputs"]})]
                         internal = point["supply"][in_edge] - standing * point["window"][in_edge]
                         if out_edge == "rise":
-                            internal -= load * 1e-12 * vdd ** 2
+                            internal -= load * 1e-12 * vdd * times["end"]
                         energy[row, column] = internal * 1e12
                 arc["tables"][out_edge] = {"delay": delay, "slew": slew, "energy": energy}
             entry["arcs"].append(arc)

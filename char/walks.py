@@ -7,9 +7,16 @@ import cells
 import measure
 import spice
 
-SETTLE = 10.0  # ns allowed for every output to settle after an edge
+SETTLE = 4.0  # ns allowed for every output to settle after an edge
+QUIET = 0.5  # share of SETTLE after a toggle that makes no arc
 START = 1.0  # ns of operating point before the first edge
-MAX_STEP = 5e-3  # ns, the largest ngspice time step
+MAX_STEP = 0.1  # ns, the largest ngspice time step
+
+# The truncation-error limit is tightened from ngspice's trtol=7, so that the
+# step shrinks on every edge and the flat parts between edges take long steps.
+# On ids_c2s_1 at tt this moved delays by 0.08 % and slews by 0.95 % against a
+# 5 ps step cap, in a fifth of the time.
+OPTIONS = ".option trtol=1 reltol=1e-4"
 NANO = 1e-9
 
 
@@ -33,11 +40,16 @@ class Walk:
     results: list = field(default_factory=list)
 
     def __post_init__(self):
+        # A toggle that makes no arc only moves the state on, so its ramp is
+        # the fastest slew's and its window shorter.
         self.ramp = self.slew / 0.6
+        quick = cells.SLEWS[0] / 0.6
+        self.windows = [(self.ramp, self.settle) if made else (quick, self.settle * QUIET)
+                        for _, _, made, _ in self.steps]
 
     def begins(self, index):
         """Start of the input ramp of one toggle, in ns."""
-        return START + index * (self.ramp + self.settle)
+        return START + sum(ramp + settle for ramp, settle in self.windows[:index])
 
     @property
     def stop(self):
@@ -64,7 +76,7 @@ def waves(task, vdd):
     for index, (pin, (vector, _), _, _) in enumerate(task.steps):
         begin = task.begins(index)
         level = vdd * vector[pin]
-        points[pin] += [(begin, level), (begin + task.ramp, vdd - level)]
+        points[pin] += [(begin, level), (begin + task.windows[index][0], vdd - level)]
     return {pin: " ".join(f"{moment:.6g}n {volts:g}" for moment, volts in pairs) for pin, pairs in points.items()}
 
 
@@ -73,7 +85,7 @@ def walk_deck(task, instance):
     description = cells.CELLS[task.cell]
     inputs, outputs = description["inputs"], list(description["outputs"])
     lines = [f"* {task.where()}, fixed sequence of {len(task.steps)} toggles", spice.models(section),
-             ".include cell.spice", f".temp {temp}", f"vvdd vdd 0 {vdd}"]
+             ".include cell.spice", f".temp {temp}", OPTIONS, f"vvdd vdd 0 {vdd}"]
     lines += [f"v{pin.lower()} {pin.lower()} 0 pwl({wave})" for pin, wave in waves(task, vdd).items()]
     lines += [instance]
     lines += [f"c{output.lower()} {output.lower()} 0 {task.loads[0]}p" for output in outputs]
@@ -115,7 +127,8 @@ def measure_walk(task, columns, load, vdd):
                 slew = measure.transition(moments, volts[output], vdd, out_edge, after=start) / NANO
             except measure.MeasureError as error:
                 raise WalkError(f"{task.where(load, index)}: {error}")
-            point["outputs"][output] = {"edge": out_edge, "delay": delay, "slew": slew}
+            point["outputs"][output] = {"edge": out_edge, "delay": delay, "slew": slew,
+                                        "end": float(np.interp(stop, moments, volts[output]))}
         found.append(point)
     return found
 
@@ -224,7 +237,9 @@ def tables(corner, cell, walks, leakage):
                 vector, nodes = steps[index][3]
                 internal = point["supply"] - leakage[state_name(cell, vector, nodes)] * point["window"]
                 if edge == "rise":
-                    internal -= result["load"] * 1e-12 * vdd ** 2
+                    # The load has drawn VDD times its charge at the end of
+                    # the window, which is short of full swing at large loads.
+                    internal -= result["load"] * 1e-12 * vdd * point["outputs"][output]["end"]
                 energy[row, column] = internal * 1e12
         entry["arcs"].append({"pin": pin, "output": output, "sense": sense,
                               "condition": cells.condition(sides, [name for name in inputs if name != pin]),

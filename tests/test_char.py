@@ -207,8 +207,8 @@ def fake_task(side, slew, delays):
     """An Edges run of pin A whose results give Y these delays, by load."""
     task = characterise.Edges("case_two_sides", "tt", "A", side, slew)
     for load, value in zip(cells.LOADS, delays):
-        edge = {"delay": value, "slew": 2 * value, "in_edge": "rise"}
-        task.results.append({"load": load, "outputs": {"Y": {"rise": edge, "fall": edge | {"in_edge": "fall"}}},
+        edge = {"delay": value, "slew": 2 * value, "in_edge": "rise", "end": cells.CORNERS["tt"][1]}
+        task.results.append({"load": load, "outputs": {"Y": {"rise": edge, "fall": edge | {"in_edge": "fall", "end": 0.0}}},
                              "charge": {"rise": 1e-15, "fall": 1e-15}, "supply": {"rise": 1e-14, "fall": 1e-14},
                              "window": {"rise": 1e-8, "fall": 1e-8}})
     return task

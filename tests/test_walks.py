@@ -109,7 +109,8 @@ def fake_walk(cell, slew, delays):
                      "charge": 1e-14, "supply": 1e-13}
             for _, output, edge, _, _ in made:
                 value = next(rises) if (pin, edge) == ("A", "rise") else 0.1
-                point["outputs"][output] = {"edge": edge, "delay": value, "slew": 2 * value}
+                point["outputs"][output] = {"edge": edge, "delay": value, "slew": 2 * value,
+                                            "end": cells.CORNERS["tt"][1] if edge == "rise" else 0.0}
             points.append(point)
         task.results.append({"load": load, "steps": points})
     return task
@@ -137,6 +138,22 @@ def test_two_side_states_of_unequal_delay_in_both_orders(monkeypatch):
         arc = next(arc for arc in walks.tables("tt", "case_loose", tasks, leakage)["arcs"]
                    if arc["pin"] == "A" and "rise" in arc["tables"])
         assert arc["tables"]["rise"]["delay"][2][3] == expected
+
+
+def test_rise_energy_takes_the_load_charge_at_the_end_of_the_window():
+    # By hand: 2.5 pJ from the supply, less 1 pW for 10 ns, less the 200 fF
+    # load charged to 3.0 V from 3.3 V (1.98 pJ), leaves 0.52 pJ. Taking the
+    # full swing would give 0.322 pJ.
+    tasks = [fake_walk("ids_c2_1", slew, [0.1]) for slew in cells.SLEWS]
+    for task in tasks:
+        for result in task.results:
+            for point in result["steps"]:
+                if point["outputs"].get("Q", {}).get("edge") == "rise":
+                    point["supply"], point["outputs"]["Q"]["end"] = 2.5e-12, 3.0
+    leakage = {walks.state_name("ids_c2_1", vector, nodes): 1e-12 for vector, nodes in cells.reachable("ids_c2_1")}
+    arc = next(arc for arc in walks.tables("tt", "ids_c2_1", tasks, leakage)["arcs"]
+               if arc["pin"] == "A" and "rise" in arc["tables"])
+    assert arc["tables"]["rise"]["energy"][0][-1] == pytest.approx(0.52, abs=1e-6)
 
 
 # BAD RUNS
