@@ -7,8 +7,12 @@ The models are the kit's `cornerMOShv.lib`, section `mos_tt` at 3.3 V and 25 C, 
 ## Method
 
 Each ngspice session covers one input pin of one cell in one side state at one input slew.
-The input rises and then falls, each edge followed by 10 ns for the outputs to settle, and the session repeats the transient for each of the five loads (`alter` of the load capacitor), so the models are set up once for 10 measured edges.
+The input rises and then falls, each edge followed by 4 ns for the outputs to settle, and the session repeats the transient for each of the five loads (`alter` of the load capacitor), so the models are set up once for 10 measured edges.
 Waveforms are written with `wrdata` and measured in Python (`char/measure.py`).
+
+Every deck sets `trtol=1` and `reltol=1e-4` and caps the time step at 0.1 ns.
+The tight truncation-error limit keeps the step short on every edge, while the flat parts between edges take long steps.
+Against a 5 ps step cap and 10 ns windows, this moved the delays of `ids_c2s_1` at tt by 0.08 % and its slews by 0.95 %, in a fifth of the time, and every table entry of the committed Liberty of the four step-3 cells then in the library by at most 2.9 % (delay and slew) and 5.2 % (energy, at one entry of the inverter at ss).
 
 | quantity | definition |
 |---|---|
@@ -16,7 +20,7 @@ Waveforms are written with `wrdata` and measured in Python (`char/measure.py`).
 | slew | output between 20 % and 80 % of VDD |
 | input edge | a straight ramp from rail to rail lasting slew / 0.6 |
 | pin capacitance | charge delivered by the input source over one edge, divided by VDD, at the smallest slew and load |
-| internal energy | energy from VDD over the edge's window, less the leakage of the state that follows it, and less C VDD^2 of the load when the output rises |
+| internal energy | energy from VDD over the edge's window, less the leakage of the state that follows it, and less C VDD times the output's level at the end of the window when the output rises (a 200 fF load at ss is still short of VDD after 4 ns) |
 | leakage | power from every source at the DC operating point, for each input vector |
 
 An output that has not settled within 10 % of its rail before the next edge, a threshold that is never crossed, a failed or non-converging ngspice run, or a missing netlist stops the characteriser with the cell, corner and point.
@@ -28,14 +32,16 @@ Every table entry takes the slowest side state at that entry (`measure.slowest`)
 ## State-holding cells
 
 A state-holding cell is described in `char/cells.py` by its state nodes, each set and reset by a function of the inputs and held otherwise, and by the functions of its outputs over inputs and nodes.
-From every input low, the characteriser walks every state that single input toggles reach, and lists each arc (input, output, output edge and sense) with each side state it is made from, where a side state holds the other inputs and the nodes.
+From every input low, the characteriser walks every state that single input toggles reach, and lists each arc (input, output, output edge and sense) with each side state it is made from, where a side state holds the other inputs and the nodes that the output's function reads.
 Each cell also carries a fixed sequence of input toggles, and the characteriser first plays it on the model.
 If the sequence misses any arc from any of its side states, the characteriser stops with the cell, the arc, the side state and the corner, and writes no Liberty.
 
 For the C-elements the sequence is A up, B up, A down, B down, B up, A up, B down, A down.
 Its second, fourth, sixth and eighth toggles make the four arcs, each from its only side state.
 
-The sequence runs in one ngspice session for each slew, with every toggle at that slew and 10 ns after each ramp for the outputs to settle, and the session repeats it for each of the five loads.
+The sequence runs in one ngspice session for each slew, and the session repeats it for each of the five loads.
+A toggle that makes an arc ramps at that slew and is followed by 4 ns for the outputs to settle.
+A toggle that makes no arc only moves the cell on to its next state, so it ramps at the smallest slew and is followed by 2 ns.
 After each toggle every output must lie within 10 % of the level that the model gives, or the characteriser stops with the cell, the toggle and its arc, the slew, the load and the corner.
 Each table entry of an arc is that of its slowest side state among the toggles that make it, as for combinational cells.
 
@@ -43,7 +49,7 @@ Each table entry of an arc is that of its slowest side state among the toggles t
 |---|---|
 | arcs | one timing group for each input, output and output edge, with only that edge's delay and slew tables, under a `when` on the other inputs that holds in each of its side states (A to Q rising when B, falling when !B); a state-holding arc without a `when` stops the Liberty writer |
 | function | a `statetable` over the inputs and nodes, and each output's `state_function` |
-| internal energy | energy from VDD over the toggle, less the leakage of the state that follows and less C VDD^2 of the load when the output rises, in an `internal_power` group with the timing group's `related_pin` and `when` |
+| internal energy | energy from VDD over the toggle, less the leakage of the state that follows and less the load's charge times VDD when the output rises, as for combinational cells, in an `internal_power` group with the timing group's `related_pin` and `when` |
 | pin capacitance | the largest charge over the pin's rising toggles, and over its falling ones, divided by VDD, at the smallest slew and load |
 | leakage | one copy of the cell for each reachable state, all in one operating point, with the outputs and the storing inner net (`qn`) started at their levels; each `when` names the inputs and outputs, and a copy that settles in another state stops the characteriser |
 
