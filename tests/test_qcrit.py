@@ -184,8 +184,8 @@ def test_polarity_follows_the_junction_and_the_level(junctions, volts, pull):
 def test_strike_source_delivers_the_charge_with_its_polarity():
     # 10 fC into 1 pF moves the node by 10 mV, down for an n+ strike.
     engine = shared.shared()
-    lines = ["* qcrit case strike on a capacitor", "c1 node 0 1p", "r1 node 0 1t", qcrit.source_line("istrike0", "node"),
-             ".end"]
+    lines = ["* qcrit case strike on a capacitor", qcrit.OPTIONS, "c1 node 0 1p", "r1 node 0 1t",
+             qcrit.source_line("istrike0", "node"), *qcrit.pace_lines(), ".end"]
     engine.load(lines)
     try:
         for pull, sign in (("down", -1), ("up", 1)):

@@ -25,7 +25,14 @@ import spice  # noqa: E402
 
 RISE, FALL = 10e-12, 100e-12  # s, time constants of the strike current
 STRIKE, WINDOW = 0.1e-9, 3e-9  # s, start of the strike and end of the transient
-STEP, MAX_STEP = 1e-12, 5e-12  # s, of the adaptive transient
+STEP, MAX_STEP = 1e-12, 20e-12  # s, of the adaptive transient
+PACE, PACED = 2.5e-12, 60e-12  # s, breakpoint spacing over the strike's rise
+
+# The truncation-error limit is tightened from ngspice's trtol=7, so the step
+# stays short through the recovery and grows on the flat tail. The strike's
+# 10 ps rise is paced by breakpoints, because a 20 ps step over it alone
+# loses 2.5 % of the charge.
+OPTIONS = ".options klu trtol=1"
 SUPPLIES = {"vdd": "vdd", "vss": "0"}
 JUNCTIONS = {"sg13_hv_nmos": "n+", "sg13_hv_pmos": "p+", "sg13_lv_nmos": "n+", "sg13_lv_pmos": "p+"}
 SERIAL = itertools.count(1)
@@ -223,6 +230,14 @@ def source_line(source, net):
     return f"{source} {net} 0 exp(0 0 {STRIKE:g} {RISE:g} {STRIKE:g} {FALL:g})"
 
 
+def pace_lines():
+    """A source on a net of its own whose corners are breakpoints every PACE
+    from the strike over PACED, so that the step follows the strike's rise."""
+    count = round(PACED / PACE)
+    corners = " ".join(f"{STRIKE + index * PACE:.6g} 0" for index in range(count + 1))
+    return [f"vpace pace 0 pwl(0 0 {corners})", "rpace pace 0 1k"]
+
+
 def alter(source, pull, charge):
     """The command that sets a strike source to deliver the charge. A
     positive current leaves the net through the source, which pulls it down.
@@ -266,13 +281,13 @@ class Session:
         bench, state = self.bench, self.state
         vdd = bench.vdd
         lines = [f"* qcrit {bench.cell} {bench.corner} state {state.number} {state.label} #{next(SERIAL)}",
-                 f".include {bench.header.resolve()}", f".include {bench.netlist.path.resolve()}", ".options klu",
+                 f".include {bench.header.resolve()}", f".include {bench.netlist.path.resolve()}", OPTIONS,
                  f"vvdd vdd 0 {vdd:g}"]
         lines += [f"v{pin.lower()} {pin.lower()} 0 {level * vdd:g}" for pin, level in state.vector.items()]
         lines += [f"xdut {bench.netlist.instance()} {bench.cell}"]
         lines += [f".nodeset v({net})={level * vdd:g}" for net, level in state.levels.items()]
         lines += [source_line(source, bench.netlist.net(node)) for node, source in self.sources.items()]
-        return lines + [".end"]
+        return lines + pace_lines() + [".end"]
 
     def pull(self, node):
         bench = self.bench
