@@ -10,20 +10,17 @@ INPUTS = ("b_first", "a_last", "a_middle", "b_middle")
 
 
 class CElement:
-    """The devices, gate columns and inner nodes of one symmetric C-element, its
-    strips starting at x = left. tracks gives, by column name, the x that a gate
-    column keeps to as far as its gate allows. The inputs are left to the cell,
-    which joins each pair of input columns and draws its Metal1 with
-    input_columns(), and nodes() draws the rest."""
+    """One symmetric C-element, its strips starting at x = left. The cell draws
+    it step by step: devices(), gate_columns(), input_columns() and nodes(). It
+    joins each pair of input columns itself, in between."""
 
-    def __init__(self, cell, left, tracks):
+    def __init__(self, cell, left):
         self.cell = cell
         rules = cell.rules
         cont, cont_space = rules["kit.cont_size"], rules["kit.cont_space"]
-        activ_over, poly_over = rules["kit.activ_over_cont"], rules["kit.poly_over_cont"]
+        activ_over = rules["kit.activ_over_cont"]
         endcap, space = rules["kit.metal1_endcap"], rules["kit.metal1_space"]
-        nmos_bottom = rules["template.nmos_bottom"]
-        nmos_row, pmos_row = rules["template.nmos_contact_row"], rules["template.pmos_contact_row"]
+        nmos_bottom, pmos_row = rules["template.nmos_bottom"], rules["template.pmos_contact_row"]
 
         # LANES
         # Inner nets run in Metal1 lanes between the devices and the gate contact
@@ -58,14 +55,20 @@ class CElement:
         gap = rules["kit.activ_space"]
         middle_left = snap(left + cell.strip_length(n_first) + gap)
         last_left = snap(cell.line_up(middle_left, n_middle, p_middle) + gap)
-        lefts = (left, middle_left, last_left)
-        nmos = [cell.strip("nmos", x, parts) for x, parts in zip(lefts, (n_first, n_middle, n_last))]
-        pmos = [cell.strip("pmos", x, parts) for x, parts in zip(lefts, (p_first, p_middle, p_last))]
-        self.right = nmos[-1].right
+        self.lefts = (left, middle_left, last_left)
+        self.parts = ((n_first, n_middle, n_last), (p_first, p_middle, p_last))
+        self.right = snap(last_left + cell.strip_length(n_last))
+
+    def devices(self):
+        cell = self.cell
+        endcap = cell.rules["kit.metal1_endcap"]
+        n_parts, p_parts = self.parts
+        nmos = [cell.strip("nmos", x, parts) for x, parts in zip(self.lefts, n_parts)]
+        pmos = [cell.strip("pmos", x, parts) for x, parts in zip(self.lefts, p_parts)]
         (mn3,), (mn4, mn5, mn2, mn6), (mn1,) = [strip.gates for strip in nmos]
         (mp1,), (mp2, mp5, mp4, mp6), (mp3,) = [strip.gates for strip in pmos]
-        self.mp5 = mp5
         self.gates = {"b_first": mn3, "a_middle": mn4, "q": mn5, "b_middle": mn2, "qn": mn6, "a_last": mn1}
+        self.pmos_gates = {"b_first": mp1, "a_middle": mp2, "q": mp5, "b_middle": mp4, "qn": mp6, "a_last": mp3}
         (self.qn_nl, self.n2_first, vss_a, self.n2_middle, self.n1_middle, vss_b, self.q_n, self.n1_last,
          self.qn_nr) = [region[2] for strip in nmos for region in strip.regions]
         (self.qn_pl, self.p1_first, vdd_a, self.p1_middle, self.p2_middle, vdd_b, self.q_p, self.p2_last,
@@ -77,7 +80,13 @@ class CElement:
         for column in (vdd_a, vdd_b):
             cell.box("Metal1", column[0], column[1] - endcap, column[2], cell.height)
 
-        # GATE COLUMNS
+    def gate_columns(self, tracks):
+        """Gate contacts in both rows, joined later on Metal1. tracks gives, by
+        column name, the x that a column keeps to as far as its gate allows."""
+        cell, rules = self.cell, self.cell.rules
+        cont, poly_over, endcap = rules["kit.cont_size"], rules["kit.poly_over_cont"], rules["kit.metal1_endcap"]
+        nmos_row, pmos_row = rules["template.nmos_contact_row"], rules["template.pmos_contact_row"]
+
         def column_x(gate, track=None):
             middle = snap((gate.left + gate.right) / 2)
             if track is None:
@@ -85,8 +94,8 @@ class CElement:
             return min(max(track, snap(gate.left + poly_over + cont / 2)), snap(gate.right - poly_over - cont / 2))
 
         self.columns = {}
-        for name, gate_n, gate_p in (("b_first", mn3, mp1), ("a_middle", mn4, mp2), ("q", mn5, mp5),
-                                     ("b_middle", mn2, mp4), ("qn", mn6, mp6), ("a_last", mn1, mp3)):
+        for name in ("b_first", "a_middle", "q", "b_middle", "qn", "a_last"):
+            gate_n, gate_p = self.gates[name], self.pmos_gates[name]
             x = column_x(gate_n, tracks.get(name))
             low = cell.contact_gate(gate_n, nmos_row, x)[1]
             high = cell.contact_gate(gate_p, pmos_row, x)[3]
@@ -132,7 +141,7 @@ class CElement:
         cell.box("Metal1", x - cont / 2, low_lane, x + cont / 2, high)
         cell.box("Metal1", x - cont / 2, low_lane, q_n[2], snap(low_lane + cont))
         self.drop(q_n, low_lane)
-        cell.contact_gate(self.mp5, snap(q_lane + cont / 2), x)
+        cell.contact_gate(self.pmos_gates["q"], snap(q_lane + cont / 2), x)
         cell.box("Metal1", x - cont / 2 - endcap, q_lane, q_p[2] + endcap, snap(q_lane + cont))
         cell.box("Metal1", q_p[0] - endcap, q_lane, q_p[2] + endcap, q_p[3] + endcap)
 
@@ -143,7 +152,9 @@ def draw(cell):
     cont, poly_over = rules["kit.cont_size"], rules["kit.poly_over_cont"]
     half_pin = rules["template.pin_width"] / 2
     track_a, track_q, track_b = 5 * cell.site, 7 * cell.site, 9 * cell.site
-    element = CElement(cell, LEFT, {"a_middle": track_a, "q": track_q, "b_middle": track_b})
+    element = CElement(cell, LEFT)
+    element.devices()
+    element.gate_columns({"a_middle": track_a, "q": track_q, "b_middle": track_b})
     columns = element.columns
 
     # INPUTS
