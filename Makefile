@@ -1,6 +1,6 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := ids_inv_1 ids_tap_1 ids_c2_1 ids_c2s_1
+CELLS := ids_inv_1 ids_tap_1 ids_c2_1 ids_c2s_1 ids_xor2_1
 RULES := rules/idle_spacer_rules.toml
 export PDK := ihp-sg13g2
 
@@ -44,6 +44,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # LAYOUT
 build/gds/%.gds: layout/%.py layout/template.py layout/generate.py $(RULES) | $(PYTHON)
 	$(PYTHON) layout/generate.py $* $@
+
+build/gds/ids_xor2_1.gds: layout/ids_c2s_1.py
 
 # ABSTRACTS
 build/lef/ids_hv_site.lef: layout/write_site.py $(RULES) | $(PYTHON)
