@@ -29,10 +29,18 @@ def test_case_markers(case_results, name):
     assert counts == {rule: expected.get(rule, 0) for rule in CATEGORIES}
 
 
-@pytest.mark.parametrize("cell", ["ids_inv_1", "ids_tap_1", "ids_c2_1", "ids_c2s_1"])
+@pytest.mark.parametrize("cell", ["ids_inv_1", "ids_tap_1", "ids_c2_1", "ids_c2s_1", "ids_xor2_1"])
 def test_cells_pass(cell, tmp_path):
     counts, _ = run_deck(ROOT / f"build/gds/{cell}.gds", tmp_path / f"{cell}.lyrdb")
     assert counts == dict.fromkeys(CATEGORIES, 0)
+
+
+def test_xor_halves_are_told_apart(tmp_path):
+    table = tmp_path / "rules.toml"
+    text = hardening.TABLE.read_text()
+    table.write_text(text.replace('rule = "HR.DRAIN"\nvalue = 2.0', 'rule = "HR.DRAIN"\nvalue = 2.05'))
+    counts, _ = run_deck(ROOT / "build/gds/ids_xor2_1.gds", tmp_path / "ids_xor2_1.lyrdb", table)
+    assert counts["HR.DRAIN.half"] == 0 and counts["HR.DRAIN"] > 0
 
 
 def test_missing_gds_fails(tmp_path):
