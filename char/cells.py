@@ -14,6 +14,18 @@ CELLS = {
     "ids_tap_1": {"inputs": [], "outputs": {}},
     "ids_c2_1": C_ELEMENT,
     "ids_c2s_1": C_ELEMENT,
+    "ids_xor2_1": {"inputs": ["A_T", "A_F", "B_T", "B_F"], "outputs": {"Y_T": "M_TF|M_FT", "Y_F": "M_TT|M_FF"},
+                   "nodes": {"M_TF": {"set": "A_T&B_F", "reset": "!A_T&!B_F"},
+                             "M_FT": {"set": "A_F&B_T", "reset": "!A_F&!B_T"},
+                             "M_TT": {"set": "A_T&B_T", "reset": "!A_T&!B_T"},
+                             "M_FF": {"set": "A_F&B_F", "reset": "!A_F&!B_F"}},
+                   "legal": "!(A_T&A_F)&!(B_T&B_F)",
+                   "sequence": ["A_T", "B_T", "A_T", "A_F", "B_T", "A_F", "A_T", "B_F", "A_T", "A_F", "B_F", "A_F", "A_F",
+                                "B_T", "A_F", "A_T", "B_T", "A_T", "A_F", "B_F", "A_F", "A_T", "B_F", "A_T", "A_T", "B_T",
+                                "A_T", "B_T", "A_T", "B_F", "A_T", "B_F", "A_F", "B_T", "A_F", "B_T", "A_F", "B_F", "A_F",
+                                "B_F", "A_T", "B_T", "B_T", "B_F", "A_T", "A_T", "B_F", "B_T", "A_T", "A_F", "B_T", "B_F",
+                                "A_F", "A_F", "B_F", "B_T", "A_F"],
+                   "inner": {"qn_tf": "!M_TF", "qn_ft": "!M_FT", "qn_tt": "!M_TT", "qn_ff": "!M_FF"}},
 }
 
 # CORNERS

@@ -20,7 +20,8 @@ KIT_CORNER = "typical, 1.20 V, 25 C"
 # each of our inputs.
 NEIGHBOURS = {"ids_inv_1": ("sg13g2_inv_1", {"A": "A"}),
               "ids_c2_1": ("sg13g2_dlhq_1", {"A": "D"}),
-              "ids_c2s_1": ("sg13g2_dlhq_1", {"A": "D"})}
+              "ids_c2s_1": ("sg13g2_dlhq_1", {"A": "D"}),
+              "ids_xor2_1": ("sg13g2_xor2_1", {"A_T": "A", "B_T": "B", "Y_T": "X"})}
 RIVALS = {"ids_c2_1": "ids_c2s_1", "ids_c2s_1": "ids_c2_1"}
 
 WHAT = {
@@ -31,8 +32,16 @@ WHAT = {
     "ids_c2s_1": "Symmetric C-element (van Berkel form): each pull network is two series pairs bridged by a device "
                  "gated by Q, so the feedback sits inside the pull networks and no device fights a keeper. Q rises "
                  "once A and B are both high, falls once both are low, and holds otherwise.",
+    "ids_xor2_1": "Dual-rail exclusive OR in DIMS form: one symmetric C-element (the form of `ids_c2s_1`) for each of "
+                  "the four minterms, and a NAND2 of the inverted minterms on each rail, so Y_T = C(A_T, B_F) + "
+                  "C(A_F, B_T) and Y_F = C(A_T, B_T) + C(A_F, B_F). An output rail rises once both input pairs carry "
+                  "data and falls once both are back at the spacer. The true half and the false half lie in ring "
+                  "pairs of their own, and every drain of one is at least HR.DRAIN (2.0 um) from every drain of "
+                  "the other.",
 }
 KIT_NOTE = {
+    "ids_xor2_1": "The figures place this cell beside the kit's `sg13g2_xor2_1`, a single-rail static XOR2 at 1.2 V, "
+                  "whose A to X arc stands beside A_T to Y_T.",
     "ids_c2_1": "The kit has no C-element. The figures place this cell beside the library's other C-element, "
                 "`ids_c2s_1`, and beside `sg13g2_dlhq_1`, the kit's nearest state-holding cell, whose D to Q arc "
                 "stands beside A to Q.",
@@ -67,6 +76,22 @@ SIZING = {
                                     "switch. At half width they hold qn against leakage at every corner and keep "
                                     "the input capacitance down."),
         ("MN6 MP6", "The output inverter is `ids_inv_1`'s, so Q drives like the library's inverter."),
+    ],
+    "ids_xor2_1": [
+        ("MN1_TF MN2_TF MP1_TF MP2_TF MN1_FT MN2_FT MP1_FT MP2_FT MN1_TT MN2_TT MP1_TT MP2_TT MN1_FF MN2_FF MP1_FF "
+         "MP2_FF", "Each minterm is an `ids_c2s_1` with its sizes, so it switches and holds as the library's "
+                   "C-element. The first series pairs take the widest fingers."),
+        ("MN3_TF MN4_TF MN5_TF MP3_TF MP4_TF MP5_TF MN3_FT MN4_FT MN5_FT MP3_FT MP4_FT MP5_FT MN3_TT MN4_TT MN5_TT "
+         "MP3_TT MP4_TT MP5_TT MN3_FF MN4_FF MN5_FF MP3_FF MP4_FF MP5_FF", "The second pairs and the bridges at half "
+                                                                          "width, as in `ids_c2s_1`."),
+        ("MN6_TF MP6_TF MN6_FT MP6_FT MN6_TT MP6_TT MN6_FF MP6_FF", "The inverter of each C-element drives only its "
+                                                                    "own bridge gates here, and keeps the size of "
+                                                                    "`ids_c2s_1`'s output inverter."),
+        ("MN7_T MN8_T MP7_T MP8_T MN7_F MN8_F MP7_F MP8_F", "The NAND2 of each rail takes `ids_inv_1`'s PMOS, so "
+                                                            "the rail rises as hard as the library's inverter "
+                                                            "drives. Its series NMOS take the template's widest "
+                                                            "finger (1.2 um), and two in series act as about one "
+                                                            "0.6 um device, against the inverter's 1.0 um."),
     ],
 }
 KEEPER_RUN = {"ids_c2_1": "The keeper figures come from `tests/cases/ids_c2_1_keeper.sp` on the extracted netlist at "
@@ -163,6 +188,10 @@ def page(cell, columns, runs, netlist):
         lines += [f"It is drawn on the `ids_hv` template with both tap rings and takes {area:.3f} um2."]
     if cell in KIT_NOTE:
         lines.append(KIT_NOTE[cell])
+    if cell in NEIGHBOURS:
+        kit_cell, kit_area = NEIGHBOURS[cell][0], columns[-1][1]["area"]
+        lines.append(f"The kit's `{kit_cell}` takes {kit_area:.3f} um2, so this cell takes {area / kit_area:.2f} "
+                     "times its area.")
     lines.append("")
 
     if cell in SIZING:

@@ -11,7 +11,7 @@ module ids_c2_1 (A, B, Q);
   // SPECIFY: written by char/verilog_delays.py from idle_spacer_tt_3p30V_25C.lib
   specify
     (A => Q) = (0.1780, 0.2216);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
-    (B => Q) = (0.1541, 0.2093);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
+    (B => Q) = (0.1542, 0.2092);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
   endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module ids_inv_1 (A, Y);
 
   // SPECIFY: written by char/verilog_delays.py from idle_spacer_tt_3p30V_25C.lib
   specify
-    (A => Y) = (0.0791, 0.0705);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
+    (A => Y) = (0.0792, 0.0704);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
   endspecify
 endmodule
 `endcelldefine

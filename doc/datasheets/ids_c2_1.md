@@ -3,6 +3,7 @@
 Standard static C-element: series stacks on an inner node qn, an output inverter, and a weak feedback keeper. Q rises once A and B are both high, falls once both are low, and holds otherwise.
 All devices are thick-oxide (`sg13_hv_nmos`, `sg13_hv_pmos`, L = 0.45 um) on the `ids_hv` template, and the cell takes 49.795 um2.
 The kit has no C-element. The figures place this cell beside the library's other C-element, `ids_c2s_1`, and beside `sg13g2_dlhq_1`, the kit's nearest state-holding cell, whose D to Q arc stands beside A to Q.
+The kit's `sg13g2_dlhq_1` takes 30.845 um2, so this cell takes 1.61 times its area.
 
 ## Devices
 
@@ -26,7 +27,7 @@ The keeper figures come from `tests/cases/ids_c2_1_keeper.sp` on the extracted n
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
 | A | input | 8.08 | 7.76 |
-| B | input | 7.36 | 7.05 |
+| B | input | 7.35 | 7.03 |
 | Q | output, at most 200 fF | | |
 | VDD | power rail | | |
 | VSS | ground rail | | |
@@ -37,21 +38,21 @@ Timing and energy are read at an input slew of 100 ps and a load of 8 fF, the en
 
 | figure | ids_c2_1, tt, 3.3 V, 25 C | ids_c2_1, ss, 3.0 V, 125 C | ids_c2s_1, tt | ids_c2s_1, ss | sg13g2_dlhq_1 (typical, 1.20 V, 25 C) |
 |---|---|---|---|---|---|
-| delay A to Q, Q rising (ps) | 178.0 | 259.1 | 152.8 | 229.5 | 231.9 |
-| delay A to Q, Q falling (ps) | 221.6 | 324.1 | 189.3 | 278.7 | 208.1 |
-| transition, Q rising (ps) | 83.3 | 127.9 | 82.9 | 128.4 | 44.1 |
-| transition, Q falling (ps) | 81.4 | 122.0 | 79.5 | 119.0 | 35.6 |
-| internal energy from A, one rise and one fall of Q (fJ) | 309.4 | 245.7 | 331.2 | 268.7 | 29.9 |
-| delay B to Q, Q rising (ps) | 154.1 | 230.7 | 161.4 | 242.0 |  |
-| delay B to Q, Q falling (ps) | 209.3 | 310.5 | 180.7 | 264.7 |  |
-| internal energy from B, one rise and one fall of Q (fJ) | 290.2 | 230.0 | 324.1 | 263.1 |  |
-| input capacitance A (fF) | 8.08 | 7.76 | 12.92 | 12.45 | 2.28 |
-| input capacitance B (fF) | 7.36 | 7.05 | 12.83 | 12.36 |  |
+| delay A to Q, Q rising (ps) | 178.0 | 259.4 | 152.7 | 229.6 | 231.9 |
+| delay A to Q, Q falling (ps) | 221.6 | 324.1 | 189.1 | 278.3 | 208.1 |
+| transition, Q rising (ps) | 83.7 | 128.9 | 83.5 | 129.2 | 44.1 |
+| transition, Q falling (ps) | 81.7 | 122.4 | 79.8 | 119.6 | 35.6 |
+| internal energy from A, one rise and one fall of Q (fJ) | 309.2 | 245.4 | 330.7 | 267.8 | 29.9 |
+| delay B to Q, Q rising (ps) | 154.2 | 230.8 | 161.4 | 242.0 |  |
+| delay B to Q, Q falling (ps) | 209.2 | 310.2 | 180.5 | 264.4 |  |
+| internal energy from B, one rise and one fall of Q (fJ) | 290.1 | 229.7 | 323.6 | 262.3 |  |
+| input capacitance A (fF) | 8.08 | 7.76 | 12.90 | 12.43 | 2.28 |
+| input capacitance B (fF) | 7.35 | 7.03 | 12.82 | 12.34 |  |
 | leakage, mean of the states (pW) | 1.26 | 178 | 1.54 | 236 | 369 |
 | area (um2) | 49.795 | 49.795 | 61.286 | 61.286 | 30.845 |
 
 ## Runs
 
-- tt: `lib/idle_spacer_tt_3p30V_25C.lib`, ngspice runs of char/characterise.py at b88bf94.
-- ss: `lib/idle_spacer_ss_3p00V_125C.lib`, ngspice runs of char/characterise.py at b88bf94.
+- tt: `lib/idle_spacer_tt_3p30V_25C.lib`, ngspice runs of char/characterise.py at e0c595f-dirty.
+- ss: `lib/idle_spacer_ss_3p00V_125C.lib`, ngspice runs of char/characterise.py at e0c595f-dirty.
 - sg13g2_dlhq_1: the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, read at the same slew and load by linear interpolation in its tables, with its D as our A.

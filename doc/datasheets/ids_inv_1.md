@@ -2,6 +2,7 @@
 
 Inverter. Y = !A (Liberty syntax).
 All devices are thick-oxide (`sg13_hv_nmos`, `sg13_hv_pmos`, L = 0.45 um) on the `ids_hv` template, and the cell takes 19.152 um2.
+The kit's `sg13g2_inv_1` takes 5.443 um2, so this cell takes 3.52 times its area.
 
 ## Devices
 
@@ -14,7 +15,7 @@ All devices are thick-oxide (`sg13_hv_nmos`, `sg13_hv_pmos`, L = 0.45 um) on the
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A | input | 7.30 | 7.03 |
+| A | input | 7.30 | 7.02 |
 | Y | output, at most 200 fF | | |
 | VDD | power rail | | |
 | VSS | ground rail | | |
@@ -25,17 +26,17 @@ Timing and energy are read at an input slew of 100 ps and a load of 8 fF, the en
 
 | figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C | sg13g2_inv_1 (typical, 1.20 V, 25 C) |
 |---|---|---|---|
-| delay A to Y, Y rising (ps) | 79.1 | 103.4 | 67.9 |
-| delay A to Y, Y falling (ps) | 70.5 | 94.5 | 64.9 |
-| transition, Y rising (ps) | 61.1 | 85.9 | 55.2 |
-| transition, Y falling (ps) | 55.2 | 70.1 | 45.6 |
-| internal energy from A, one rise and one fall of Y (fJ) | 50.3 | 37.7 | 3.1 |
-| input capacitance A (fF) | 7.30 | 7.03 | 2.87 |
+| delay A to Y, Y rising (ps) | 79.2 | 103.4 | 67.9 |
+| delay A to Y, Y falling (ps) | 70.4 | 94.4 | 64.9 |
+| transition, Y rising (ps) | 61.7 | 87.0 | 55.2 |
+| transition, Y falling (ps) | 55.2 | 70.4 | 45.6 |
+| internal energy from A, one rise and one fall of Y (fJ) | 50.5 | 37.8 | 3.1 |
+| input capacitance A (fF) | 7.30 | 7.02 | 2.87 |
 | leakage, mean of the states (pW) | 0.623 | 77.4 | 63 |
 | area (um2) | 19.152 | 19.152 | 5.443 |
 
 ## Runs
 
-- tt: `lib/idle_spacer_tt_3p30V_25C.lib`, ngspice runs of char/characterise.py at b88bf94.
-- ss: `lib/idle_spacer_ss_3p00V_125C.lib`, ngspice runs of char/characterise.py at b88bf94.
+- tt: `lib/idle_spacer_tt_3p30V_25C.lib`, ngspice runs of char/characterise.py at e0c595f-dirty.
+- ss: `lib/idle_spacer_ss_3p00V_125C.lib`, ngspice runs of char/characterise.py at e0c595f-dirty.
 - sg13g2_inv_1: the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, read at the same slew and load by linear interpolation in its tables.
