@@ -20,7 +20,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - A DIMS model that keeps only the output pair as state gives a different Y_T from the transistors after two input walks that reach the same inputs with different C-elements holding.
      - high
      - One state node for each C-element in the Liberty statetable and the Verilog model.
-     - Not built yet (``ids_xor2_1``, ``ids_fas_1``). Signoff ``logic`` on both cells and a test with both walks will cover it.
+     - ``ids_xor2_1`` has four state nodes in its statetable and a C-element UDP for each minterm in its model, and signoff ``logic`` passes on it. ``tests/test_sequences.py`` plays both walks on the stand-in and on the extracted cell and finds the model and the transistors giving Y_T = 0 after the first and Y_T = 1 after the second. ``ids_fas_1`` is not built yet.
    * - R2
      - Signoff ``routed`` fails every row cell with devices that the block does not place.
      - high
@@ -35,12 +35,12 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - Critical-charge runs at 16 steps for every node and state exceed the CI budget many times over.
      - high
      - One bisection for each node, a screen at the least charge for the other states, adaptive time step, one session per cell and state.
-     - Each ``qcrit_*`` bench prints its probe count and time for each corner (``probes``, ``seconds``), and ``.ci/run`` prints the stage times. The benches of the larger cells are not built yet, so the whole count is not measured.
+     - Each ``qcrit_*`` bench prints its probe count and time for each corner (``probes``, ``seconds``), and ``.ci/run`` prints the stage times. ``qcrit_xor2`` is the first bench of a dual-rail cell, and its count is given in the closing figures of ``doc/reports/node_spacing.md``. The benches of the carry, completion and sum cells are not built yet, so the whole count is not measured.
    * - R5
      - HR.DRAIN on output drains only passes a layout where two C-elements of opposite halves hold 0 about 1 um apart.
      - medium-high
      - HR.DRAIN applies between every drain (every source and drain diffusion) of the true half and every drain of the false half, and each hardening fault names the rule it must trip.
-     - ``rules/hardening.lydrc`` with its cases in ``tests/test_hardening.py``: drains of opposite halves at 2.00 um pass and at 1.99 um fail with HR.DRAIN alone, with the true half on either side. The fault ``ring_segment_removed`` must fail ``make hardening`` with HR.RING.n. The drain fault comes with ``ids_xor2_1``, which is not built yet.
+     - ``rules/hardening.lydrc`` with its cases in ``tests/test_hardening.py``: drains of opposite halves at 2.00 um pass and at 1.99 um fail with HR.DRAIN alone, with the true half on either side. The fault ``ring_segment_removed`` must fail ``make hardening`` with HR.RING.n, and ``drain_inside_rule``, which moves the true-half drain of ``ids_xor2_1`` nearest the false half 10 nm inside HR.DRAIN, must fail it with HR.DRAIN. Signoff ``faults`` runs both.
    * - R6
      - Pins at 0.24 + 0.48k lie between the kit's Metal2 tracks at 0.48k and each blocks two tracks.
      - medium
@@ -60,7 +60,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - One fault entry cannot fail two checks, and one ``sequences`` bench reran every cell in each fault copy.
      - medium
      - One ``sequences_CELL`` and ``qcrit_CELL`` bench for each cell, and two fault entries for the rail swap.
-     - Not built yet. Signoff ``faults``.
+     - ``sequences_xor2`` and ``qcrit_xor2`` are benches of their own. One patch swaps A_T and A_F inside ``ids_xor2_1`` in its schematic and its layout generator, and the entries ``xor_rails_swapped_logic`` and ``xor_rails_swapped_sequences`` apply it to fail ``logic:ids_xor2_1*`` and ``spec:sequences_xor2_mismatch``. Signoff ``faults``.
    * - R10
      - Characterisation was counted at 24 core-minutes where 33 are needed.
      - medium
@@ -80,7 +80,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - The ``sequences`` and ``completion`` benches compared outputs only when all inputs were data or all were spacer, so a C-element that loses its 1 when one input returns to spacer (acting as an AND) passed both, and CD could fall while a sum bit still held data.
      - high
      - The ``sequences`` benches compare the outputs with the Verilog model after every single input change. The ``completion`` bench also times CD falling against the last output reaching spacer (``cd_fall_margin``).
-     - Not built yet (the ``sequences_*`` and ``completion`` benches). Held open under their pending rows.
+     - ``benches/sequences/`` compares both outputs after every change. ``tests/test_sequences.py`` finds mismatches on a stand-in whose minterms are AND gates, and none on the C-element stand-in or on the extracted ``ids_xor2_1``, and ``sequences_xor2`` runs in the sign-off at tt and ss. The ``completion`` bench is not built yet and stays open under its pending rows.
    * - S3
      - At step 5 the carry rails C1_T and C1_F come from two separate ``ids_th23_1`` cells, which the placer may abut with their drains about 1.2 um apart. The hardening deck takes a half's side from the output label inside its own ring pair, so it sees no pair between two cells and passes.
      - medium

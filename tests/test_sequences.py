@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "sequences" / "sequences.py"
 STANDIN = CASES / "ids_xor2_1_standin.spice"
 AND_STANDIN = CASES / "ids_xor2_1_standin_and.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "ids_xor2_1.spice"  # written by make all
 XOR2 = sequences.describe("ids_xor2_1", ROOT / "verilog" / "ids_xor2_1.v")
 XOR2_CHANGES = sequences.flatten(sequences.spacer_data_spacer(XOR2.pairs))
 
@@ -73,10 +74,11 @@ WALKS = {"first": ([("A_T", 1), ("B_F", 1), ("A_T", 0), ("A_F", 1), ("B_F", 0)],
          "second": ([("A_F", 1), ("B_T", 1), ("B_T", 0), ("B_F", 1), ("B_F", 0)], 1)}
 
 
+@pytest.mark.parametrize("netlist", [STANDIN, EXTRACTED], ids=["standin", "extracted"])
 @pytest.mark.parametrize("walk", WALKS)
-def test_r1_walks_keep_each_c_element_state(tmp_path, walk):
+def test_r1_walks_keep_each_c_element_state(tmp_path, walk, netlist):
     changes, true_rail = WALKS[walk]
-    result = sequences.bench("ids_xor2_1", STANDIN, sequences.header("tt"), tmp_path,
+    result = sequences.bench("ids_xor2_1", netlist, sequences.header("tt"), tmp_path,
                              sequences=[sequences.Sequence(f"R1 {walk} walk", changes)])
     for found in (result.expected, result.levels):
         assert found[3] == {"Y_T": 1, "Y_F": 1}
@@ -91,6 +93,13 @@ def test_standin_matches_its_model(tmp_path):
     assert (figures["sequences"], figures["changes"]) == (16, 64)
     assert (figures["mismatches"], figures["illegal_samples"]) == (0, 0)
     assert "0 of 128 outputs differ" in (tmp_path / "mismatches.txt").read_text()
+
+
+def test_extracted_cell_matches_its_model(tmp_path):
+    code, figures, error = signoff_run(tmp_path, EXTRACTED)
+    assert code == 0, error
+    assert (figures["sequences"], figures["changes"]) == (16, 64)
+    assert (figures["mismatches"], figures["illegal_samples"]) == (0, 0)
 
 
 def test_and_gate_minterms_give_mismatches(tmp_path):

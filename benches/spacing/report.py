@@ -1,0 +1,125 @@
+import argparse
+import csv
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path[:0] = [str(ROOT / "benches" / "spacing")]
+import node_spacing  # noqa: E402
+
+CELLS = ["ids_xor2_1"]
+CORNERS = ["tt", "ss"]
+
+
+class ReportError(Exception):
+    pass
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git commit"
+
+
+# CRITICAL CHARGE
+def critical_charges(cell, corner, netlist, folder):
+    """{node: critical charge text} from a run of the qcrit bench by hand."""
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "qcrit" / "qcrit.py"), cell, "--netlist", str(netlist),
+                           "--corner", corner, "--out", str(folder)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ReportError(f"{cell} at {corner}: the qcrit bench failed: {done.stderr.strip()[-300:]}")
+    try:
+        rows = list(csv.DictReader((Path(folder) / "nodes.csv").open()))
+    except FileNotFoundError:
+        raise ReportError(f"{cell} at {corner}: the qcrit bench wrote no nodes.csv")
+    if not rows or not {"node", "critical_fc"} <= set(rows[0]):
+        raise ReportError(f"{cell} at {corner}: nodes.csv has no node and critical_fc columns")
+    return {row["node"]: row["critical_fc"] for row in rows}
+
+
+# TABLES
+def matrix(result, charges):
+    """Rows of true nodes against columns of false nodes, in um, with each
+    node's critical charge at both corners. Supplies are left out, because no
+    strike moves them."""
+    supplies = {name.upper() for name in node_spacing.SUPPLIES}
+    distances = {(first, second): gap for first, second, gap in result.rows
+                 if first.upper() not in supplies and second.upper() not in supplies}
+    true_nodes = sorted({first for first, _ in distances}, key=node_spacing.node_key)
+    false_nodes = sorted({second for _, second in distances}, key=node_spacing.node_key)
+    for node in true_nodes + false_nodes:
+        for corner in CORNERS:
+            if node not in charges[corner]:
+                raise ReportError(f"{result.extraction.cell}: the qcrit bench at {corner} has no node {node}")
+
+    def charge(node):
+        return " / ".join(charges[corner][node] for corner in CORNERS)
+
+    headers = ["true node", "critical charge (fC)", *false_nodes]
+    rows = [[f"`{node}`", charge(node), *(f"{distances[(node, other)]:.3f}" for other in false_nodes)]
+            for node in true_nodes]
+    rows.append(["critical charge (fC)", "", *(charge(other) for other in false_nodes)])
+    return headers, rows
+
+
+def page(found, run):
+    lines = ["# Node spacing of the dual-rail cells", "",
+             "A dual-rail cell draws its true half and its false half in separate ring pairs, and HR.DRAIN (2.0 um) "
+             "holds every source and drain diffusion of one half apart from every one of the other, so one particle "
+             "track is unlikely to charge both rails.",
+             "The tables give, for every node of the true half against every node of the false half, the least "
+             "edge-to-edge distance between their diffusions in um, measured on the GDS by "
+             "`benches/spacing/node_spacing.py --dual-rail`.",
+             "Beside each node stands its critical charge at tt and at ss (tt / ss, in fC) from `benches/qcrit/` on "
+             "the extracted netlist, the least over the held states in which a strike can upset it.",
+             "VDD and VSS are left out of the tables because no strike moves them, but the least distance below "
+             "counts their diffusions too.", ""]
+    for cell, (result, headers, rows) in found.items():
+        first, second, gap = result.least
+        verdict = "met" if result.met else "not met"
+        lines += [f"## {cell}", "",
+                  f"The least distance is {gap:.3f} um, between `{first}` (true) and `{second}` (false), "
+                  f"so HR.DRAIN ({result.limit:g} um) is {verdict}.", "",
+                  node_spacing.markdown(headers, rows), ""]
+    lines += ["## Runs", "",
+              f"- Distances: `build/gds/CELL.gds` against `build/netlist/CELL.spice`, at {run}.",
+              f"- Critical charges: `benches/qcrit/qcrit.py` by hand on `build/extracted/CELL.spice` at tt and ss, at "
+              f"{run}.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the node-spacing report of the dual-rail cells.")
+    parser.add_argument("--out", default=ROOT / "doc" / "reports" / "node_spacing.md")
+    parser.add_argument("--runs", default=ROOT / "build" / "spacing_report")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    names = args.cells or CELLS
+    runs = Path(args.runs)
+    try:
+        found = {}
+        with ThreadPoolExecutor(args.workers) as pool:
+            jobs = {(cell, corner): pool.submit(critical_charges, cell, corner,
+                                                ROOT / "build" / "extracted" / f"{cell}.spice",
+                                                runs / f"qcrit_{cell}_{corner}")
+                    for cell in names for corner in CORNERS}
+            for cell in names:
+                result = node_spacing.dual_rail(ROOT / "build" / "gds" / f"{cell}.gds",
+                                                ROOT / "build" / "netlist" / f"{cell}.spice")
+                charges = {corner: jobs[(cell, corner)].result() for corner in CORNERS}
+                found[cell] = (result, *matrix(result, charges))
+    except (ReportError, node_spacing.SpacingError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(page(found, commit()))
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

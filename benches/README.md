@@ -4,11 +4,11 @@ Each bench runs ngspice or Icarus on the extracted netlists or models and prints
 
 | bench | folder | state |
 |---|---|---|
-| `qcrit_CELL`, critical charge of each node | `qcrit/` | `qcrit_inv`, `qcrit_c2` and `qcrit_c2s` run in the sign-off |
-| distance between the diffusions of named nodes | `spacing/` | written |
+| `qcrit_CELL`, critical charge of each node | `qcrit/` | `qcrit_inv`, `qcrit_c2`, `qcrit_c2s` and `qcrit_xor2` run in the sign-off |
+| distance between the diffusions of named nodes | `spacing/` | `report.py` writes `doc/reports/node_spacing.md` |
 | the two C-elements side by side | `c_elements/` | writes `doc/reports/c_elements.md` |
 | lowest switching supply of the C-elements | `supply/` | writes `doc/reports/c_element_supply.md` |
-| `sequences_CELL` | `sequences/` | not written yet |
+| `sequences_CELL`, every spacer-data-spacer sequence against the Verilog model | `sequences/` | `sequences_xor2` runs in the sign-off |
 | `completion`, `sag`, `upset`, `upset_spice` | | not written yet |
 
 `signoff/pending` lists each bench that the specification names and that does not pass yet.

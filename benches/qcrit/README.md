@@ -64,7 +64,10 @@ A bench that finds no node to strike stops with an error instead of printing fig
 
 ngspice runs as a shared library (`libngspice`) inside the bench, with one thread.
 Each held state is one circuit, loaded once with a strike source on every node, and every probe of that state alters one source and runs one transient.
-The transient uses an adaptive step of at most 5 ps, which gave the same critical charges as a 0.5 ps step on the inverter and both stand-in C-elements, where 20 ps gave one grid step more on several nodes.
+The transient sets `trtol=1` and takes an adaptive step of at most 20 ps, with breakpoints every 2.5 ps over the first 60 ps of the strike.
+A 5 ps step gave the same critical charges as a 0.5 ps step on the inverter and both stand-in C-elements.
+A 20 ps step alone gave one grid step more on several nodes, because it delivers 2.5 % less than the charge into a plain capacitor, and the breakpoints bring that within 0.2 %.
+With them, the extracted inverter and both C-elements gave the same least critical charge at tt and at ss as with the 5 ps step, and the probes of two nodes of the schematic netlist of `ids_xor2_1` at tt took 59 s against 96 s with a 5 ps step and the same trtol.
 A probe of a stand-in C-element takes about 70 ms.
 
 ## Figures and files
