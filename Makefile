@@ -45,8 +45,6 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 build/gds/%.gds: layout/%.py layout/template.py layout/generate.py $(RULES) | $(PYTHON)
 	$(PYTHON) layout/generate.py $* $@
 
-build/gds/ids_xor2_1.gds: layout/ids_c2s_1.py
-
 # ABSTRACTS
 build/lef/ids_hv_site.lef: layout/write_site.py $(RULES) | $(PYTHON)
 	$(PYTHON) layout/write_site.py $@

@@ -124,17 +124,24 @@ class Cell:
         self.pin("VSS", 0, -half, self.width, half)
         self.pin("VDD", 0, self.height - half, self.width, self.height + half)
 
-    def ring(self, bottom, top, walls=()):
+    def hole_spans(self, dividers=()):
+        """The x spans of the ring holes, split by walls whose left edges are at
+        the given x."""
+        wall = self.rules["hardening.ring_width"]
+        edges = [0] + sorted(dividers)
+        ends = sorted(dividers) + [snap(self.width - wall)]
+        return [(snap(left + wall), right) for left, right in zip(edges, ends)]
+
+    def ring(self, bottom, top, dividers=()):
         """A closed tap ring on Activ. Its side walls lie inside the cell and merge
         with a neighbour's, and a wall on a rail straddles the cell edge, so the
-        mirrored row's wall and rail contacts land on the same shapes. walls are
-        the left edges of inner walls, which split the hole into one per half."""
+        mirrored row's wall and rail contacts land on the same shapes. Dividers
+        add inner walls, one hole on each side of them."""
         wall = self.rules["hardening.ring_width"]
         outer = db.Region(db.Box(0, self.um(bottom), self.um(self.width), self.um(top)))
-        hole = db.Region(db.Box(self.um(wall), self.um(bottom + wall),
-                                self.um(self.width - wall), self.um(top - wall)))
-        for x in walls:
-            hole -= db.Region(self.box_um(x, bottom, x + wall, top))
+        hole = db.Region()
+        for left, right in self.hole_spans(dividers):
+            hole.insert(db.Box(self.um(left), self.um(bottom + wall), self.um(right), self.um(top - wall)))
         self.region("Activ", outer - hole)
         return outer, hole
 
@@ -145,16 +152,15 @@ class Cell:
             x = snap(self.site / 2 + k * self.site - size / 2)
             self.box("Cont", x, snap(y_centre - size / 2), x + size, snap(y_centre + size / 2))
 
-    def frame(self, has_nmos, walls=()):
+    def frame(self, has_nmos, dividers=()):
         """Rails, both rings, pSD, NWell and ThickGateOx, the same in every cell.
-        walls are the left edges of inner walls shared by both rings, for a cell
-        whose halves each need a ring pair of their own."""
+        Dividers split both rings, for cells whose halves each need a ring pair."""
         rules, width, height = self.rules, self.width, self.height
         wall = rules["hardening.ring_width"]
         ptap_top, ntap_bottom = rules["template.ptap_ring_top"], rules["template.ntap_ring_bottom"]
         self.rails()
 
-        outer, hole = self.ring(-wall / 2, ptap_top, walls)
+        outer, hole = self.ring(-wall / 2, ptap_top, dividers)
         self.rail_contacts(0)
         grow = self.um(rules["kit.psd_over_pactiv_pwell"])
         psd = outer.sized(grow)
@@ -162,12 +168,12 @@ class Cell:
             psd -= hole.sized(-grow)
         self.region("pSD", psd)
 
-        self.ring(ntap_bottom, height + wall / 2, walls)
+        self.ring(ntap_bottom, height + wall / 2, dividers)
         self.rail_contacts(height)
         inset = rules["kit.psd_to_nactiv_nwell"]
-        holes = zip([0, *walls], [*walls, width - wall])
-        self.psd_pmos = [(left + wall + inset, ntap_bottom + wall + inset, right - inset, height - wall / 2 - inset)
-                         for left, right in holes]
+        bottom, top = ntap_bottom + wall + inset, height - wall / 2 - inset
+        self.psd_pmos = [(snap(left + inset), bottom, snap(right - inset), top)
+                         for left, right in self.hole_spans(dividers)]
 
         well = rules["kit.nwell_over_ntap_hv"]
         self.box("NWell", -well, rules["template.nwell_edge"], width + well, height + wall / 2 + well)
@@ -211,15 +217,9 @@ class Cell:
                 poly = (g, snap(row - cont / 2 - rules["kit.poly_over_cont"]), g + length, snap(top + endcap))
             self.box("GatPoly", *[snap(v) for v in poly])
         if kind == "pmos":
-            self.box("pSD", *self.implant_over(left))
+            for box in self.psd_pmos:
+                self.box("pSD", *box)
         return columns
-
-    def implant_over(self, x):
-        """The pSD box over the PMOS hole that holds x."""
-        for box in self.psd_pmos:
-            if box[0] <= x <= box[2]:
-                return box
-        raise RuleError(f"{self.name}: x = {x:g} lies in no PMOS hole")
 
     def gate_contact(self, kind, x_centre, y_centre=None):
         row = self.rules[f"template.{kind}_contact_row"] if y_centre is None else y_centre
@@ -311,7 +311,8 @@ class Cell:
 
         self.region("Activ", activ.merged())
         if kind == "pmos":
-            self.box("pSD", *self.implant_over(left))
+            for box in self.psd_pmos:
+                self.box("pSD", *box)
         strip.right = x
         return strip
 

@@ -31,18 +31,16 @@ def rect(box):
     return f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"
 
 
-def reach(region, metal, contacts, poly, diffusion, vias, metal2):
+def reach(region, metal, contacts, poly, diffusion):
     """Poly and diffusion of the net that region belongs to. The net is followed
-    through contacts and Via1, so a pin wired through a poly jumper or a Metal2
-    run counts every gate."""
+    through contacts, so a pin wired through a poly jumper counts every gate."""
     net_metal = region.dup()
     while True:
         touched = contacts.interacting(net_metal)
         net_poly = poly.interacting(touched)
         net_diffusion = diffusion.interacting(touched)
         touched = contacts.interacting(net_poly) + contacts.interacting(net_diffusion)
-        runs = metal2.merged().interacting(vias.interacting(net_metal))
-        grown = metal.merged().interacting(touched) + metal.merged().interacting(vias.interacting(runs)) + net_metal
+        grown = metal.merged().interacting(touched) + net_metal
         if grown.merged().area() == net_metal.merged().area():
             return net_poly, net_diffusion
         net_metal = grown.merged()
@@ -53,7 +51,7 @@ def abstract(gds, verilog, rules):
     layout.read(str(gds))
     cell = layout.top_cell()
     layer = {name: layout.layer(*rules.layer(name)) for name in
-             ("Metal1", "Metal1_pin", "Metal1_label", "prBoundary", "Activ", "GatPoly", "Cont", "Via1", "Metal2")}
+             ("Metal1", "Metal1_pin", "Metal1_label", "prBoundary", "Activ", "GatPoly", "Cont")}
     boundary = db.Region(cell.shapes(layer["prBoundary"])).bbox()
     if boundary.empty():
         raise RuleError(f"{gds} has no prBoundary")
@@ -72,15 +70,11 @@ def abstract(gds, verilog, rules):
         nets[text.text.string] = (region, [drawn[index] for index in boxes])
         taken.update(boxes)
     obstruction = [box for index, box in enumerate(drawn) if index not in taken]
-    runs = [shape.box for shape in cell.shapes(layer["Metal2"]).each() if shape.is_box()]
-    if len(runs) != cell.shapes(layer["Metal2"]).size():
-        raise RuleError(f"{gds} has Metal2 that is not a box")
 
     gates = db.Region(cell.shapes(layer["GatPoly"])) & db.Region(cell.shapes(layer["Activ"]))
     poly = db.Region(cell.shapes(layer["GatPoly"]))
     contacts = db.Region(cell.shapes(layer["Cont"]))
     diffusion = db.Region(cell.shapes(layer["Activ"])) - poly
-    vias, metal2 = db.Region(cell.shapes(layer["Via1"])), db.Region(cell.shapes(layer["Metal2"]))
 
     kinds = directions(verilog, cell.name)
     lines = [f"# Written by layout/write_lef.py from the GDS of {cell.name}.", "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
@@ -98,7 +92,7 @@ def abstract(gds, verilog, rules):
             if name not in kinds:
                 raise RuleError(f"{verilog} does not declare the pin {name}")
             lines += [f"    DIRECTION {kinds[name]} ;", "    USE SIGNAL ;"]
-            reached_poly, reached_diffusion = reach(region, metal, contacts, poly, diffusion, vias, metal2)
+            reached_poly, reached_diffusion = reach(region, metal, contacts, poly, diffusion)
             gate_area = gates.interacting(reached_poly).area() / 1e6
             diff_area = reached_diffusion.area() / 1e6
             if gate_area:
@@ -106,13 +100,8 @@ def abstract(gds, verilog, rules):
             if diff_area:
                 lines.append(f"    ANTENNADIFFAREA {diff_area:.4f} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;", *map(rect, boxes), "    END", f"  END {name}"]
-    if obstruction or runs:
-        lines.append("  OBS")
-        if obstruction:
-            lines += ["      LAYER Metal1 ;", *map(rect, obstruction)]
-        if runs:
-            lines += ["      LAYER Metal2 ;", *map(rect, runs)]
-        lines.append("  END")
+    if obstruction:
+        lines += ["  OBS", "      LAYER Metal1 ;", *map(rect, obstruction), "  END"]
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 

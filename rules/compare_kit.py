@@ -1,35 +1,22 @@
 import argparse
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
 from table import TABLE, TableError, read
 
 DECK_VALUES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-MAXIMAL_DECK = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
-STATED = re.compile(r'\.output\("([\w.]+)",\s*"[^"]*=\s*(-?[0-9.]+)"\)')
 
 
 def kit_values(kit):
-    """Rule values of the kit by rule name with '_' for '.', the value file's
-    first and then those that only the maximal deck states."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
-    path = root / DECK_VALUES
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / DECK_VALUES
     try:
-        values = json.loads(path.read_text())["drc_rules"]
+        return json.loads(path.read_text())["drc_rules"]
     except FileNotFoundError:
         raise TableError(f"{path}: the kit's rule values are missing (is '{kit}' installed under PDK_ROOT?)")
     except (json.JSONDecodeError, KeyError) as error:
         raise TableError(f"{path}: the kit's rule values cannot be read ({error})")
-    try:
-        deck = (root / MAXIMAL_DECK).read_text()
-    except FileNotFoundError:
-        raise TableError(f"{root / MAXIMAL_DECK}: the kit's maximal deck is missing")
-    for rule, value in STATED.findall(deck):
-        values.setdefault(rule.replace(".", "_"), float(value))
-    return values
 
 
 def table_rules(table):

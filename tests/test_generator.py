@@ -2,7 +2,6 @@ import re
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
 
 import ids_xor2_1
@@ -46,24 +45,19 @@ def test_missing_layer_is_refused(tmp_path):
 
 
 def labels(cell):
-    return sorted(text.text_string for text in cell.top.shapes(cell.layout.layer(*cell.rules.layer("Metal1_label"))).each())
+    layer = cell.layout.layer(*cell.rules.layer("Metal1_label"))
+    return {text.text.string: (text.text.x, text.text.y) for text in cell.top.shapes(layer).each()}
 
 
-def test_xor_builds_with_its_a_inputs_swapped(monkeypatch):
-    swapped = {name: ({"A_T": "A_F", "A_F": "A_T"}.get(a, a), b) for name, (a, b) in ids_xor2_1.ELEMENTS.items()}
-    monkeypatch.setattr(ids_xor2_1, "ELEMENTS", swapped)
-    assert labels(build("ids_xor2_1")) == ["A_F", "A_T", "B_F", "B_T", "VDD", "VSS", "Y_F", "Y_T"]
+def test_xor2_labels_follow_the_input_table(monkeypatch):
+    drawn = labels(build("ids_xor2_1"))
+    swap = {"A_T": "A_F", "A_F": "A_T"}
+    monkeypatch.setattr(ids_xor2_1, "INPUTS", {name: tuple(swap.get(net, net) for net in nets)
+                                               for name, nets in ids_xor2_1.INPUTS.items()})
+    assert labels(build("ids_xor2_1")) == {swap.get(net, net): place for net, place in drawn.items()}
 
 
-def test_xor_inputs_on_four_metal2_tracks():
-    cell = build("ids_xor2_1")
-    runs = [shape.box for shape in cell.top.shapes(cell.layout.layer(*cell.rules.layer("Metal2"))).each()]
-    assert sorted(round(box.center().y / 1000 / cell.site, 6) for box in runs) == list(ids_xor2_1.RUNS)
-    vias = db.Region(cell.top.shapes(cell.layout.layer(*cell.rules.layer("Via1"))))
-    assert [vias.interacting(db.Region(box)).count() for box in runs] == [4, 4, 4, 4]
-
-
-def test_xor_too_narrow_is_refused(monkeypatch):
-    monkeypatch.setattr(ids_xor2_1, "SITES", 69)
-    with pytest.raises(RuleError, match="past the ring of a 33.12 um cell"):
+def test_xor2_refuses_inputs_the_routing_cannot_share(monkeypatch):
+    monkeypatch.setitem(ids_xor2_1.INPUTS, "tf", ("A_F", "B_F"))
+    with pytest.raises(RuleError, match="do not fit the routing"):
         build("ids_xor2_1")

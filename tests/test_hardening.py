@@ -35,14 +35,6 @@ def test_cells_pass(cell, tmp_path):
     assert counts == dict.fromkeys(CATEGORIES, 0)
 
 
-def test_xor_halves_are_told_apart(tmp_path):
-    table = tmp_path / "rules.toml"
-    text = hardening.TABLE.read_text()
-    table.write_text(text.replace('rule = "HR.DRAIN"\nvalue = 2.0', 'rule = "HR.DRAIN"\nvalue = 2.05'))
-    counts, _ = run_deck(ROOT / "build/gds/ids_xor2_1.gds", tmp_path / "ids_xor2_1.lyrdb", table)
-    assert counts["HR.DRAIN.half"] == 0 and counts["HR.DRAIN"] > 0
-
-
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(HardeningError, match=r"absent\.gds: the GDS is missing"):
         run_deck(tmp_path / "absent.gds", tmp_path / "absent.lyrdb")

@@ -18,13 +18,6 @@ def test_value_that_differs_fails(tmp_path):
     assert compare_kit.differences(table) == ["kit.activ_space: Act.b is 0.21 in ihp-sg13g2, the table has 0.2"]
 
 
-def test_rule_of_the_maximal_deck_only_is_compared(tmp_path):
-    table = tmp_path / "rules.toml"
-    text = compare_kit.TABLE.read_text()
-    table.write_text(re.sub(r'(rule = "M2\.c1"\nvalue = )0\.05', r"\g<1>0.04", text))
-    assert compare_kit.differences(table) == ["kit.metal2_over_via1: M2.c1 is 0.05 in ihp-sg13g2, the table has 0.04"]
-
-
 def test_unknown_rule_name_fails(tmp_path):
     table = tmp_path / "rules.toml"
     table.write_text(compare_kit.TABLE.read_text().replace('rule = "Act.b"', 'rule = "Act.zz"'))

@@ -1,4 +1,3 @@
-import re
 from pathlib import Path
 
 import klayout.db as db
@@ -6,7 +5,7 @@ import pytest
 
 from generate import CELLS
 from lefs import LefError, read_macro, read_site
-from template import Cell, RuleError, Rules
+from template import Cell, Rules
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = Rules()
@@ -119,34 +118,11 @@ def test_rail_contact_off_the_site_centres_is_found():
     assert rail_contact_faults_of(layout) == (["rail contact at x = 0.725"], 2)
 
 
-def test_inner_wall_splits_both_rings():
+def test_divider_splits_both_rings():
     cell = Cell("case", 10, RULES)
-    cell.frame(has_nmos=True, walls=[2.1])
-    activ = db.Region(cell.top.shapes(cell.layout.layer(*RULES.layer("Activ"))))
-    holes = sorted((box.left, box.bottom, box.right, box.top) for box in (hole.bbox() for hole in activ.holes().each()))
-    assert holes == [(300, 150, 2100, 2220), (300, 4160, 2100, 7830), (2400, 150, 4500, 2220), (2400, 4160, 4500, 7830)]
-    assert [(round(box[0], 6), round(box[2], 6)) for box in cell.psd_pmos] == [(0.33, 2.07), (2.43, 4.47)]
-    assert cell.implant_over(1.0) == cell.psd_pmos[0] and cell.implant_over(3.0) == cell.psd_pmos[1]
-    with pytest.raises(RuleError, match="x = 2.2 lies in no PMOS hole"):
-        cell.implant_over(2.2)
-
-
-def test_frame_without_walls_has_one_hole_per_ring():
-    cell = Cell("case", 10, RULES)
-    cell.frame(has_nmos=True)
-    assert db.Region(cell.top.shapes(cell.layout.layer(*RULES.layer("Activ")))).holes().count() == 2
-    assert len(cell.psd_pmos) == 1
-
-
-def test_lef_obstructs_the_metal2_runs():
-    text = (ROOT / "lef/ids_xor2_1.lef").read_text()
-    obstructed = text.split("  OBS\n")[1].split("LAYER Metal2 ;")[1]
-    rects = sorted(tuple(map(float, rect)) for rect in re.findall(r"RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", obstructed))
-    layout = db.Layout()
-    layout.read(str(ROOT / "build/gds/ids_xor2_1.gds"))
-    runs = layout.top_cell().shapes(layout.layer(*RULES.layer("Metal2")))
-    assert rects == sorted(tuple(round(v / 1000, 3) for v in (b.left, b.bottom, b.right, b.top))
-                           for b in (shape.box for shape in runs.each()))
-    # Every input drives one gate of each series pair, 6.0 um in all, in each of its two C-elements.
-    gate_area = 2 * (2.8 + 1.4 + 1.2 + 0.6) * 0.45
-    assert text.count(f"ANTENNAGATEAREA {gate_area:.4f} LAYER Metal1 ;") == 4
+    cell.frame(has_nmos=True, dividers=(2.4,))
+    assert cell.hole_spans() == [(0.3, 4.5)]
+    assert cell.hole_spans((2.4,)) == [(0.3, 2.4), (2.7, 4.5)]
+    rings = db.Region(cell.top.shapes(cell.layout.layer(*RULES.layer("Activ")))).merged()
+    assert [polygon.holes() for polygon in rings.each()] == [2, 2]
+    assert [(box[0], box[2]) for box in cell.psd_pmos] == [(0.33, 2.37), (2.73, 4.47)]

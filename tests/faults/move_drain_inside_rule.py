@@ -44,9 +44,11 @@ pairs = true_side.separation_check(false_side, spacing + 1000, False, db.Metrics
 if pairs.is_empty():
     sys.exit(f"{GDS}: no true and false drains within {spacing + 1000} nm")
 nearest = min(pairs.each(), key=lambda pair: pair.distance())
-moved = nearest.first.bbox()
-target = true_side.interacting(db.Region(moved)).each().__next__()
-toward = 1 if nearest.second.bbox().center().x > moved.center().x else -1
+edge = nearest.first
+target = next(iter(true_side.interacting(db.Region(edge.bbox().enlarged(1, 1)))), None)
+if target is None:
+    sys.exit(f"{GDS}: no true drain at the nearest edge {edge}")
+toward = 1 if nearest.second.bbox().center().x > edge.bbox().center().x else -1
 shift = nearest.distance() - (spacing - INSIDE)
 if shift <= 0:
     sys.exit(f"{GDS}: the nearest drains are {nearest.distance()} nm apart, already inside {spacing} nm")

@@ -13,9 +13,9 @@ Cells are drawn on one template, the site `ids_hv` of 0.48 um by 7.98 um (`doc/t
 | `ids_tap_1` | ties the NWell to VDD and the substrate to VSS | 0.96 by 7.98 |
 | `ids_c2_1` | Q = C(A, B), static C-element with a weak keeper | 6.24 by 7.98 |
 | `ids_c2s_1` | Q = C(A, B), symmetric C-element | 7.68 by 7.98 |
-| `ids_xor2_1` | Y = A xor B, DIMS dual-rail XOR2 with one ring pair per rail | 33.60 by 7.98 |
+| `ids_xor2_1` | Y = A ^ B, dual-rail DIMS exclusive OR | 32.64 by 7.98 |
 
-The other DIMS and threshold cells, the completion detector and the 4-bit adder follow; `signoff/pending` lists every part not built yet.
+The DIMS and threshold cells, the completion detector and the 4-bit adder follow; `signoff/pending` lists every part not built yet.
 
 ## Flow of one cell
 

@@ -60,21 +60,12 @@ Fill and tap cells carry the same ThickGateOx and NWell outline, because a gap w
 
 ## Dual-rail cells
 
-A dual-rail cell holds a true and a false half, and each half sits in a ring pair of its own.
-`Cell.frame` takes the left edges of inner walls, 0.30 um wide, which split both rings at the same x, so the hardening deck finds one column of ring holes per half.
-Every PMOS hole gets a pSD box of its own, so the inner wall of the ntap ring carries no pSD.
-Every drain of one half lies at least HR.DRAIN (2.0 um) from every drain of the other, and the inner wall is centred in that gap.
-
-In `ids_xor2_1` each half is a C-element, the NAND2 of its rail and a second C-element, and the cell is 33.60 um (70 sites) wide.
-The gap between the halves is exactly 2.0 um, from the last drain of C_FT to the first drain of C_TT.
+A dual-rail cell such as `ids_xor2_1` has a true half and a false half, and each half needs a ring pair of its own.
+`frame(dividers=...)` draws a 0.30 um wall across both rings at each given x, so the cell gets one ptap hole and one ntap hole on each side of the wall, with pSD over each PMOS hole.
+The wall carries no contacts, and Metal1 crosses it freely.
+The drains of the two halves stay HR.DRAIN (2.0 um) apart, which leaves room beside the wall for the wiring that passes between the halves.
 
 ## Pins and tracks
 
 The kit's technology LEF puts Metal2 tracks at x = 0.48k from a core origin on the 0.48 um grid, and Metal1 tracks at y = 0.42k.
 Every signal pin is a vertical Metal1 strip centred on one Metal2 track inside the cell (k = 1 to n - 1), so the router reaches it with one Via1 and blocks no neighbouring track.
-
-The four inputs of `ids_xor2_1` drive gates in both halves, so they run on horizontal Metal2 and drop to the Metal1 gate columns on Via1.
-Each input has a run of its own, at y = 1.92, 2.40, 2.88 and 3.36 um (Metal2 tracks 4 to 7 of a row at the core origin), and the rest of the cell stays on Metal1 and GatPoly.
-The runs are OBS on Metal2 in the LEF.
-Every input pin reaches above them to y = 4.51 um, so a Via1 of the router fits on it with its Metal2 from y = 3.67 um up, clear of the runs.
-Because the cell height is no multiple of 0.48 um, the runs lie on the Metal2 grid only in rows whose origin is on it.
