@@ -19,14 +19,14 @@ module ids_xor2_1 (A_T, A_F, B_T, B_F, Y_T, Y_F);
 
   // SPECIFY: written by char/verilog_delays.py from idle_spacer_tt_3p30V_25C.lib
   specify
-    (A_T => Y_T) = (0.1663, 0.2210);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
-    (A_F => Y_T) = (0.1733, 0.2144);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
-    (B_T => Y_T) = (0.1811, 0.2057);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
-    (B_F => Y_T) = (0.1739, 0.2122);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
-    (A_T => Y_F) = (0.1667, 0.2214);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
-    (A_F => Y_F) = (0.1734, 0.2145);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
-    (B_T => Y_F) = (0.1744, 0.2126);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
-    (B_F => Y_F) = (0.1811, 0.2059);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
+    (A_T => Y_T) = (0.1632, 0.2218);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
+    (A_F => Y_T) = (0.1705, 0.2160);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
+    (B_T => Y_T) = (0.1774, 0.1995);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
+    (B_F => Y_T) = (0.1702, 0.2062);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
+    (A_T => Y_F) = (0.1620, 0.2203);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
+    (A_F => Y_F) = (0.1717, 0.2170);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
+    (B_T => Y_F) = (0.1691, 0.2048);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
+    (B_F => Y_F) = (0.1785, 0.2005);  // cell_rise and cell_fall [1][1], at slew 0.1 ns and load 0.008 pF
   endspecify
 endmodule
 `endcelldefine

@@ -2,7 +2,6 @@ import argparse
 import csv
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -10,7 +9,9 @@ sys.path[:0] = [str(ROOT / "benches" / "spacing")]
 import node_spacing  # noqa: E402
 
 CELLS = ["ids_xor2_1"]
+BENCHES = {"ids_xor2_1": "qcrit_xor2"}
 CORNERS = ["tt", "ss"]
+SPEC_RUNS = ROOT / "build" / "signoff" / "idle_spacer" / "spec"
 
 
 class ReportError(Exception):
@@ -26,18 +27,16 @@ def commit():
 
 
 # CRITICAL CHARGE
-def critical_charges(cell, corner, netlist, folder):
-    """{node: critical charge text} from a run of the qcrit bench by hand."""
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "qcrit" / "qcrit.py"), cell, "--netlist", str(netlist),
-                           "--corner", corner, "--out", str(folder)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise ReportError(f"{cell} at {corner}: the qcrit bench failed: {done.stderr.strip()[-300:]}")
+def critical_charges(cell, corner, runs):
+    """{node: critical charge text} from the cell's qcrit bench in the last
+    signoff run."""
+    path = Path(runs) / BENCHES[cell] / corner / "nodes.csv"
     try:
-        rows = list(csv.DictReader((Path(folder) / "nodes.csv").open()))
+        rows = list(csv.DictReader(path.open()))
     except FileNotFoundError:
-        raise ReportError(f"{cell} at {corner}: the qcrit bench wrote no nodes.csv")
+        raise ReportError(f"{cell} at {corner}: {path} is missing (run signoff first)")
     if not rows or not {"node", "critical_fc"} <= set(rows[0]):
-        raise ReportError(f"{cell} at {corner}: nodes.csv has no node and critical_fc columns")
+        raise ReportError(f"{cell} at {corner}: {path} has no node and critical_fc columns")
     return {row["node"]: row["critical_fc"] for row in rows}
 
 
@@ -87,32 +86,26 @@ def page(found, run):
                   node_spacing.markdown(headers, rows), ""]
     lines += ["## Runs", "",
               f"- Distances: `build/gds/CELL.gds` against `build/netlist/CELL.spice`, at {run}.",
-              f"- Critical charges: `benches/qcrit/qcrit.py` by hand on `build/extracted/CELL.spice` at tt and ss, at "
-              f"{run}.", ""]
+              f"- Critical charges: the `qcrit_*` bench of each cell in the sign-off run on the same build, at tt and ss.",
+              ""]
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the node-spacing report of the dual-rail cells.")
     parser.add_argument("--out", default=ROOT / "doc" / "reports" / "node_spacing.md")
-    parser.add_argument("--runs", default=ROOT / "build" / "spacing_report")
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--runs", default=SPEC_RUNS, help="signoff's spec folder, with the qcrit bench runs")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    names = args.cells or CELLS
-    runs = Path(args.runs)
     try:
         found = {}
-        with ThreadPoolExecutor(args.workers) as pool:
-            jobs = {(cell, corner): pool.submit(critical_charges, cell, corner,
-                                                ROOT / "build" / "extracted" / f"{cell}.spice",
-                                                runs / f"qcrit_{cell}_{corner}")
-                    for cell in names for corner in CORNERS}
-            for cell in names:
-                result = node_spacing.dual_rail(ROOT / "build" / "gds" / f"{cell}.gds",
-                                                ROOT / "build" / "netlist" / f"{cell}.spice")
-                charges = {corner: jobs[(cell, corner)].result() for corner in CORNERS}
-                found[cell] = (result, *matrix(result, charges))
+        for cell in args.cells or CELLS:
+            if cell not in BENCHES:
+                raise ReportError(f"{cell}: no qcrit bench is known for it")
+            result = node_spacing.dual_rail(ROOT / "build" / "gds" / f"{cell}.gds",
+                                            ROOT / "build" / "netlist" / f"{cell}.spice")
+            charges = {corner: critical_charges(cell, corner, args.runs) for corner in CORNERS}
+            found[cell] = (result, *matrix(result, charges))
     except (ReportError, node_spacing.SpacingError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,9 @@
 # ids_xor2_1
 
 Dual-rail exclusive OR in DIMS form: one symmetric C-element (the form of `ids_c2s_1`) for each of the four minterms, and a NAND2 of the inverted minterms on each rail, so Y_T = C(A_T, B_F) + C(A_F, B_T) and Y_F = C(A_T, B_T) + C(A_F, B_F). An output rail rises once both input pairs carry data and falls once both are back at the spacer. The true half and the false half lie in ring pairs of their own, and every drain of one is at least HR.DRAIN (2.0 um) from every drain of the other.
-All devices are thick-oxide (`sg13_hv_nmos`, `sg13_hv_pmos`, L = 0.45 um) on the `ids_hv` template, and the cell takes 268.128 um2.
+All devices are thick-oxide (`sg13_hv_nmos`, `sg13_hv_pmos`, L = 0.45 um) on the `ids_hv` template, and the cell takes 260.467 um2.
 The figures place this cell beside the kit's `sg13g2_xor2_1`, a single-rail static XOR2 at 1.2 V, whose A to X arc stands beside A_T to Y_T.
-The kit's `sg13g2_xor2_1` takes 14.515 um2, so this cell takes 18.47 times its area.
+The kit's `sg13g2_xor2_1` takes 14.515 um2, so this cell takes 17.94 times its area.
 
 ## Devices
 
@@ -70,10 +70,10 @@ The kit's `sg13g2_xor2_1` takes 14.515 um2, so this cell takes 18.47 times its a
 
 | pin | direction | capacitance at tt (fF) | capacitance at ss (fF) |
 |---|---|---|---|
-| A_T | input | 26.16 | 25.35 |
-| A_F | input | 27.50 | 26.70 |
-| B_T | input | 27.26 | 26.39 |
-| B_F | input | 27.65 | 26.78 |
+| A_T | input | 23.31 | 22.52 |
+| A_F | input | 26.21 | 25.42 |
+| B_T | input | 24.59 | 23.74 |
+| B_F | input | 24.79 | 23.90 |
 | Y_T | output, at most 200 fF | | |
 | Y_F | output, at most 200 fF | | |
 | VDD | power rail | | |
@@ -85,43 +85,43 @@ Timing and energy are read at an input slew of 100 ps and a load of 8 fF, the en
 
 | figure | tt, 3.3 V, 25 C | ss, 3.0 V, 125 C | sg13g2_xor2_1 (typical, 1.20 V, 25 C) |
 |---|---|---|---|
-| delay A_T to Y_T, Y_T rising (ps) | 166.3 | 246.7 | 151.4 |
-| delay A_T to Y_T, Y_T falling (ps) | 221.0 | 334.3 | 137.0 |
-| transition, Y_T rising (ps) | 79.6 | 122.6 | 98.2 |
-| transition, Y_T falling (ps) | 84.1 | 133.1 | 78.4 |
-| internal energy from A_T, one rise and one fall of Y_T (fJ) | 490.7 | 385.9 | 39.9 |
-| delay A_T to Y_F, Y_F rising (ps) | 166.7 | 247.2 |  |
-| delay A_T to Y_F, Y_F falling (ps) | 221.4 | 334.9 |  |
-| transition, Y_F rising (ps) | 79.7 | 122.6 |  |
-| transition, Y_F falling (ps) | 84.3 | 133.3 |  |
-| internal energy from A_T, one rise and one fall of Y_F (fJ) | 478.8 | 385.8 |  |
-| delay A_F to Y_T, Y_T rising (ps) | 173.3 | 257.0 |  |
-| delay A_F to Y_T, Y_T falling (ps) | 214.4 | 323.0 |  |
-| internal energy from A_F, one rise and one fall of Y_T (fJ) | 490.7 | 394.7 |  |
-| delay A_F to Y_F, Y_F rising (ps) | 173.4 | 257.1 |  |
-| delay A_F to Y_F, Y_F falling (ps) | 214.4 | 323.1 |  |
-| internal energy from A_F, one rise and one fall of Y_F (fJ) | 491.4 | 395.3 |  |
-| delay B_T to Y_T, Y_T rising (ps) | 181.1 | 269.2 | 147.9 |
-| delay B_T to Y_T, Y_T falling (ps) | 205.7 | 308.5 | 132.6 |
-| internal energy from B_T, one rise and one fall of Y_T (fJ) | 470.9 | 380.4 | 36.3 |
-| delay B_T to Y_F, Y_F rising (ps) | 174.4 | 259.1 |  |
-| delay B_T to Y_F, Y_F falling (ps) | 212.6 | 320.4 |  |
-| internal energy from B_T, one rise and one fall of Y_F (fJ) | 459.8 | 372.5 |  |
-| delay B_F to Y_T, Y_T rising (ps) | 173.9 | 258.5 |  |
-| delay B_F to Y_T, Y_T falling (ps) | 212.2 | 319.8 |  |
-| internal energy from B_F, one rise and one fall of Y_T (fJ) | 457.3 | 370.4 |  |
-| delay B_F to Y_F, Y_F rising (ps) | 181.1 | 269.2 |  |
-| delay B_F to Y_F, Y_F falling (ps) | 205.9 | 308.9 |  |
-| internal energy from B_F, one rise and one fall of Y_F (fJ) | 470.6 | 380.4 |  |
-| input capacitance A_T (fF) | 26.16 | 25.35 | 5.75 |
-| input capacitance A_F (fF) | 27.50 | 26.70 |  |
-| input capacitance B_T (fF) | 27.26 | 26.39 | 5.14 |
-| input capacitance B_F (fF) | 27.65 | 26.78 |  |
+| delay A_T to Y_T, Y_T rising (ps) | 163.2 | 242.0 | 151.4 |
+| delay A_T to Y_T, Y_T falling (ps) | 221.8 | 334.8 | 137.0 |
+| transition, Y_T rising (ps) | 81.7 | 125.2 | 98.2 |
+| transition, Y_T falling (ps) | 86.3 | 136.8 | 78.4 |
+| internal energy from A_T, one rise and one fall of Y_T (fJ) | 480.7 | 386.3 | 39.9 |
+| delay A_T to Y_F, Y_F rising (ps) | 162.0 | 240.1 |  |
+| delay A_T to Y_F, Y_F falling (ps) | 220.3 | 332.5 |  |
+| transition, Y_F rising (ps) | 81.9 | 125.6 |  |
+| transition, Y_F falling (ps) | 85.8 | 136.5 |  |
+| internal energy from A_T, one rise and one fall of Y_F (fJ) | 470.5 | 379.5 |  |
+| delay A_F to Y_T, Y_T rising (ps) | 170.5 | 253.0 |  |
+| delay A_F to Y_T, Y_T falling (ps) | 216.0 | 324.9 |  |
+| internal energy from A_F, one rise and one fall of Y_T (fJ) | 490.5 | 395.0 |  |
+| delay A_F to Y_F, Y_F rising (ps) | 171.7 | 254.9 |  |
+| delay A_F to Y_F, Y_F falling (ps) | 217.0 | 326.6 |  |
+| internal energy from A_F, one rise and one fall of Y_F (fJ) | 492.0 | 396.4 |  |
+| delay B_T to Y_T, Y_T rising (ps) | 177.4 | 263.5 | 147.9 |
+| delay B_T to Y_T, Y_T falling (ps) | 199.5 | 298.6 | 132.6 |
+| internal energy from B_T, one rise and one fall of Y_T (fJ) | 457.7 | 369.3 | 36.3 |
+| delay B_T to Y_F, Y_F rising (ps) | 169.1 | 251.0 |  |
+| delay B_T to Y_F, Y_F falling (ps) | 204.8 | 307.9 |  |
+| internal energy from B_T, one rise and one fall of Y_F (fJ) | 442.4 | 357.8 |  |
+| delay B_F to Y_T, Y_T rising (ps) | 170.2 | 252.8 |  |
+| delay B_F to Y_T, Y_T falling (ps) | 206.2 | 310.2 |  |
+| internal energy from B_F, one rise and one fall of Y_T (fJ) | 444.9 | 359.7 |  |
+| delay B_F to Y_F, Y_F rising (ps) | 178.5 | 265.3 |  |
+| delay B_F to Y_F, Y_F falling (ps) | 200.5 | 300.3 |  |
+| internal energy from B_F, one rise and one fall of Y_F (fJ) | 460.6 | 372.0 |  |
+| input capacitance A_T (fF) | 23.31 | 22.52 | 5.75 |
+| input capacitance A_F (fF) | 26.21 | 25.42 |  |
+| input capacitance B_T (fF) | 24.59 | 23.74 | 5.14 |
+| input capacitance B_F (fF) | 24.79 | 23.90 |  |
 | leakage, mean of the states (pW) | 7.4 | 1.06e+03 | 185 |
-| area (um2) | 268.128 | 268.128 | 14.515 |
+| area (um2) | 260.467 | 260.467 | 14.515 |
 
 ## Runs
 
-- tt: `lib/idle_spacer_tt_3p30V_25C.lib`, ngspice runs of char/characterise.py at e0c595f-dirty.
-- ss: `lib/idle_spacer_ss_3p00V_125C.lib`, ngspice runs of char/characterise.py at e0c595f-dirty.
+- tt: `lib/idle_spacer_tt_3p30V_25C.lib`, ngspice runs of char/characterise.py at 24e98e8.
+- ss: `lib/idle_spacer_ss_3p00V_125C.lib`, ngspice runs of char/characterise.py at 24e98e8.
 - sg13g2_xor2_1: the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`, read at the same slew and load by linear interpolation in its tables, with its A as our A_T, its B as our B_T, its X as our Y_T.
