@@ -31,7 +31,7 @@ The committed LEF, Liberty and Verilog views are refreshed from `build/` with `m
 
 ## Set-up on a fresh machine
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, KLayout, Magic, Netgen, ngspice and `signoff` on the PATH, and Python 3.11.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, KLayout, Magic, Netgen, ngspice with its shared library `libngspice`, Icarus Verilog (`iverilog`, `vvp`) and `signoff` on the PATH, and Python 3.11.
 The first `make` puts the pinned Python packages of `requirements.txt` into `build/venv`.
 
 ```

@@ -39,6 +39,11 @@ If the sequence misses any arc from any of its side states, the characteriser st
 For the C-elements the sequence is A up, B up, A down, B down, B up, A up, B down, A down.
 Its second, fourth, sixth and eighth toggles make the four arcs, each from its only side state.
 
+`ids_xor2_1` keeps one node for each of its four C-elements, and each output reads two of them.
+Its 16 arcs come from 24 side states, because every falling arc can start with the other A or B rail high or low.
+`cells.cover` writes its sequence of 57 toggles: from each state, the nearest toggle (by a breadth-first search over allowed vectors) that makes an arc and side state not yet made.
+35 of the 57 toggles make an arc.
+
 The sequence runs in one ngspice session for each slew, and the session repeats it for each of the five loads.
 A toggle that makes an arc ramps at that slew and is followed by 4 ns for the outputs to settle.
 A toggle that makes no arc only moves the cell on to its next state, so it ramps at the smallest slew and is followed by 2 ns.
@@ -70,6 +75,7 @@ Runs are spread over one worker for each core, and each ngspice run uses one thr
 
 For `ids_inv_1` and `ids_tap_1` a corner takes 7 runs: 5 slews of the inverter's input and one leakage run for each cell.
 Each C-element adds 6 runs: its sequence at 5 slews and one leakage run.
+`ids_xor2_1` adds 6 more, and its five sequence runs, of about 65 s each, set the length of a corner: `make all` at 24e98e8 took 70.4 s at tt and 68.1 s at ss with 8 workers, where the four other cells alone had taken 8.5 s and 8.0 s with 2 workers.
 
 ## Reading the tables
 
