@@ -1,8 +1,6 @@
-from contextlib import contextmanager
-
 import klayout.db as db
 
-from template import Diffusion, RuleError, snap
+from template import Diffusion, RuleError, nmos_lanes, snap
 
 SITES = 68
 PAIR1_NMOS, PAIR1_PMOS = 1.2, 2.8
@@ -41,9 +39,9 @@ def draw(cell):
     # The true half is the outer C-element with the NAND2 (mirrored), then the
     # inner C-element. The false half mirrors it about the divider. Each block
     # moves right until its pin columns meet Metal2 tracks.
-    with drawn_in(cell, "c_element"):
+    with cell.drawn_in("c_element"):
         plain, plain_columns = c_element(cell)
-    with drawn_in(cell, "c_nand"):
+    with cell.drawn_in("c_nand"):
         combined, combined_columns = c_element(cell, nand=True)
     places = {}
 
@@ -108,7 +106,7 @@ def draw(cell):
     # The inner C-elements share their A input over the divider. Their B
     # inputs leave on the high NMOS lane, under the gate contacts, and cross
     # each other on a GatPoly jumper beside the divider.
-    lanes = n_lanes(rules)
+    lanes = nmos_lanes(rules)
     low, high = lanes["low"], lanes["high"]
     row_top = snap(low_run + cont / 2 + endcap)
     a_row = snap(row_top + space)
@@ -153,30 +151,6 @@ def check_inputs():
 
 
 # BLOCKS
-@contextmanager
-def drawn_in(cell, name):
-    """Draw into a child cell at its own origin. Its strips add no pSD, which
-    the frame draws over each PMOS hole once the blocks are placed."""
-    top = cell.top
-    cell.top, cell.psd_pmos = cell.layout.create_cell(name), []
-    try:
-        yield
-    finally:
-        cell.top = top
-
-
-def n_lanes(rules):
-    """Heights of the Metal1 lanes in the NMOS holes, and the top of the VSS
-    contacts below them."""
-    cont, space, endcap = rules["kit.cont_size"], rules["kit.metal1_space"], rules["kit.metal1_endcap"]
-    vss_top = snap(rules["template.nmos_bottom"] + rules["kit.activ_over_cont"] + cont)
-    low = snap(vss_top + endcap + space)
-    return {"vss_top": vss_top,
-            "bottom": snap(rules["template.rail_width"] / 2 + rules["kit.metal1_space_wide"]),
-            "low": low, "high": snap(low + cont + space),
-            "top": snap(rules["template.nmos_contact_row"] - cont / 2)}
-
-
 def c_element(cell, nand=False):
     """One symmetric C-element, qn towards the left and the inputs towards the
     right, with columns qn, q, A, B and A through the channel. With nand, the
@@ -187,7 +161,7 @@ def c_element(cell, nand=False):
     over, poly_over = rules["kit.activ_over_cont"], rules["kit.poly_over_cont"]
     nmos_row, pmos_row = rules["template.nmos_contact_row"], rules["template.pmos_contact_row"]
     nmos_bottom, pmos_top = rules["template.nmos_bottom"], rules["template.pmos_top"]
-    lanes = n_lanes(rules)
+    lanes = nmos_lanes(rules)
     vss_top, bottom, low, high, top = (lanes[k] for k in ("vss_top", "bottom", "low", "high", "top"))
 
     # LANES
@@ -328,7 +302,7 @@ def nand2(cell, nmos, pmos):
     rules = cell.rules
     cont, endcap = rules["kit.cont_size"], rules["kit.metal1_endcap"]
     nmos_row, pmos_row = rules["template.nmos_contact_row"], rules["template.pmos_contact_row"]
-    low = n_lanes(rules)["low"]
+    low = nmos_lanes(rules)["low"]
     y_n = nmos.regions[0][2]
     vdd, y_p = [region[2] for region in pmos.regions[:2]]
 

@@ -1,5 +1,6 @@
 import math
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 import klayout.db as db
@@ -36,6 +37,18 @@ class Rules:
 
 def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 6)
+
+
+def nmos_lanes(rules):
+    """Heights of the Metal1 lanes in the NMOS holes, and the top of the VSS
+    contacts below them."""
+    cont, space, endcap = rules["kit.cont_size"], rules["kit.metal1_space"], rules["kit.metal1_endcap"]
+    vss_top = snap(rules["template.nmos_bottom"] + rules["kit.activ_over_cont"] + cont)
+    low = snap(vss_top + endcap + space)
+    return {"vss_top": vss_top,
+            "bottom": snap(rules["template.rail_width"] / 2 + rules["kit.metal1_space_wide"]),
+            "low": low, "high": snap(low + cont + space),
+            "top": snap(rules["template.nmos_contact_row"] - cont / 2)}
 
 
 class Diffusion:
@@ -117,6 +130,17 @@ class Cell:
                 x, y = x0 + column * (size + space), y0 + row * (size + space)
                 self.box("Cont", x, y, x + size, y + size)
         return y0, snap(y0 + rows * size + (rows - 1) * space)
+
+    @contextmanager
+    def drawn_in(self, name):
+        """Draw into a child cell at its own origin. Its strips add no pSD, which
+        the frame draws over each PMOS hole once the blocks are placed."""
+        top = self.top
+        self.top, self.psd_pmos = self.layout.create_cell(name), []
+        try:
+            yield
+        finally:
+            self.top = top
 
     # RAILS AND RINGS
     def rails(self):
