@@ -6,12 +6,13 @@ S {}
 E {}
 T {SIZING
 Each rail is a static TH23 with hysteresis in the complementary form of Sobelman and Fant.
+The pull-down of zn conducts once two of A, B, CI and CO are high, and the pull-up once at most one of them is.
 The pull-up is the exact complement of the pull-down, so no hold device ever fights a driven node.
 There is no keeper and no ratioed pair.
-MP1 MP2 MP3: the reset chain, three PMOS in series, at the widest finger (2.8 um).
-MN1 MN2, MN3 MN4 MN5: the set paths, two NMOS in series, at the widest finger (1.2 um).
-MP4 to MP8 and MN6 to MN8: the hold paths only keep zn against leakage, at half width.
-MN9 MP9: the output inverter of ids_inv_1.} -300 1000 0 0 0.4 0.4 {}
+MP1 MP2 MP3 are the reset chain, three PMOS in series at the widest finger (2.8 um).
+MN1 MN2 and MN3 MN4 MN5 are the set paths, two NMOS in series at the widest finger (1.2 um).
+MP4 to MP8 and MN6 to MN8 only carry the held state, at half width to keep the input load down.
+MN9 MP9 are the output inverter of ids_inv_1.} -300 1000 0 0 0.4 0.4 {}
 N -20 -120 -40 -120 {lab=B_T}
 N 20 -150 20 -170 {lab=VDD}
 N 20 -90 20 -70 {lab=reset_b_t}
