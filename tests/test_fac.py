@@ -41,9 +41,9 @@ LEVELS = {
 HOLDS = {"s04_a_t_down": "CO_T", "s10_ci_f_down": "CO_F", "s16_ci_t_down": "CO_T", "s22_b_f_down": "CO_F",
          "s28_ci_t_down": "CO_T", "s34_a_f_down": "CO_F", "s40_a_t_down": "CO_T", "s41_b_t_down": "CO_T",
          "s46_a_f_down": "CO_F", "s47_b_f_down": "CO_F"}
-# Settled supply current: leakage is a few nA, and a hold device fighting a
-# driven node would draw tens of uA at 3.3 V.
-QUIET = 1e-6
+# Settled supply current. Leakage stays below 3 nA at every point, and the
+# hold PMOS tied on against the set path draws 0.65 uA at ss, -40 C, 0.9 V.
+QUIET = 50e-9
 
 
 def schematic(folder, netlist=SCHEMATIC):
@@ -131,6 +131,17 @@ def test_case_tells_a_majority_gate_without_hysteresis(tmp_path):
               for output, high, level in zip(("CO_T", "CO_F"), counts, LEVELS[name]) if level and high == 1}
     assert len(single) == 9
     assert set(off_level(found, 3.3, LEVELS)) == single
+
+
+def test_quiet_bound_tells_a_fight(tmp_path):
+    # The true rail's hold PMOS, gated by CO_T, are tied on, so they fight the
+    # set path wherever one input holds the rail.
+    fought = tmp_path / "fought.spice"
+    fought.write_text(SCHEMATIC.read_text().replace("XMP4_T zn_t CO_T", "XMP4_T zn_t VSS")
+                      .replace("XMP7_T hold_orz_t CO_T", "XMP7_T hold_orz_t VSS"))
+    found = switching(tmp_path / "run", "mos_ss", -40, 0.9, fought)
+    loud = {name for name, values in found.items() if abs(values[2]) > QUIET}
+    assert loud == {"s04_a_t_down", "s16_ci_t_down", "s17_a_f_down", "s28_ci_t_down", "s41_b_t_down"}
 
 
 def test_schematic_loses_only_its_taps(tmp_path):
