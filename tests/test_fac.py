@@ -42,7 +42,7 @@ HOLDS = {"s04_a_t_down": "CO_T", "s10_ci_f_down": "CO_F", "s16_ci_t_down": "CO_T
          "s28_ci_t_down": "CO_T", "s34_a_f_down": "CO_F", "s40_a_t_down": "CO_T", "s41_b_t_down": "CO_T",
          "s46_a_f_down": "CO_F", "s47_b_f_down": "CO_F"}
 # Settled supply current. Leakage stays below 3 nA at every point, and the
-# hold PMOS tied on against the set path draws 0.65 uA at ss, -40 C, 0.9 V.
+# hold PMOS tied on against the pull-down draws 0.65 uA at ss, -40 C, 0.9 V.
 QUIET = 50e-9
 
 
@@ -135,7 +135,7 @@ def test_case_tells_a_majority_gate_without_hysteresis(tmp_path):
 
 def test_quiet_bound_tells_a_fight(tmp_path):
     # The true rail's hold PMOS, gated by CO_T, are tied on, so they fight the
-    # set path wherever one input holds the rail.
+    # pull-down of zn wherever one input holds the rail.
     fought = tmp_path / "fought.spice"
     fought.write_text(SCHEMATIC.read_text().replace("XMP4_T zn_t CO_T", "XMP4_T zn_t VSS")
                       .replace("XMP7_T hold_orz_t CO_T", "XMP7_T hold_orz_t VSS"))
