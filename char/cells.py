@@ -25,7 +25,8 @@ CELLS = {
                                 "A_T", "B_T", "A_T", "B_F", "A_T", "B_F", "A_F", "B_T", "A_F", "B_T", "A_F", "B_F", "A_F",
                                 "B_F", "A_T", "B_T", "B_T", "B_F", "A_T", "A_T", "B_F", "B_T", "A_T", "A_F", "B_T", "B_F",
                                 "A_F", "A_F", "B_F", "B_T", "A_F"],
-                   "inner": {"qn_tf": "!M_TF", "qn_ft": "!M_FT", "qn_tt": "!M_TT", "qn_ff": "!M_FF"}},
+                   "inner": {"qn_tf": "!M_TF", "qn_ft": "!M_FT", "qn_tt": "!M_TT", "qn_ff": "!M_FF",
+                             "q_tf": "M_TF", "q_ft": "M_FT", "q_tt": "M_TT", "q_ff": "M_FF"}},
 }
 
 # CORNERS

@@ -53,7 +53,7 @@ def library(corner, found, areas, run):
         "   between 20 % and 80 % of VDD. The driver is a straight rail-to-rail ramp lasting",
         "   slew / 0.6. Each entry of a cell with side inputs is that of its slowest side state,",
         "   and a state-holding cell is run through a fixed sequence that makes each arc from each side state.",
-        "   Internal energy is the supply's less leakage, and less the load's C VDD^2 on a rising output. */",
+        "   Internal energy is the supply's less leakage, and less the load's charge times VDD on a rising output. */",
         f"library ({name}) {{",
         f'  comment : "{run}";',
         f'  date : "{datetime.date.today().isoformat()}";',
