@@ -65,7 +65,7 @@ def matrix(result, charges):
     return headers, rows
 
 
-def page(found, run):
+def page(found, run, source="the sign-off run on the same build"):
     lines = ["# Node spacing of the dual-rail cells", "",
              "A dual-rail cell draws its true half and its false half in separate ring pairs, and HR.DRAIN (2.0 um) "
              "holds every source and drain diffusion of one half apart from every one of the other, so one particle "
@@ -84,10 +84,9 @@ def page(found, run):
                   f"The least distance is {gap:.3f} um, between `{first}` (true) and `{second}` (false), "
                   f"so HR.DRAIN ({result.limit:g} um) is {verdict}.", "",
                   node_spacing.markdown(headers, rows), ""]
-    lines += ["## Runs", "",
+    lines += ["## Runs", "", "This page is written by `benches/spacing/report.py`.", "",
               f"- Distances: `build/gds/CELL.gds` against `build/netlist/CELL.spice`, at {run}.",
-              f"- Critical charges: the `qcrit_*` bench of each cell in the sign-off run on the same build, at tt and ss.",
-              ""]
+              f"- Critical charges: the `qcrit_*` bench of each cell in {source}, at tt and ss.", ""]
     return "\n".join(lines)
 
 
@@ -95,6 +94,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the node-spacing report of the dual-rail cells.")
     parser.add_argument("--out", default=ROOT / "doc" / "reports" / "node_spacing.md")
     parser.add_argument("--runs", default=SPEC_RUNS, help="signoff's spec folder, with the qcrit bench runs")
+    parser.add_argument("--source", default="the sign-off run on the same build", help="the run named as the source")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
     try:
@@ -109,7 +109,7 @@ def main(argv=None):
     except (ReportError, node_spacing.SpacingError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(page(found, commit()))
+    Path(args.out).write_text(page(found, commit(), args.source))
     print(f"wrote {args.out}")
     return 0
 
