@@ -27,6 +27,15 @@ CELLS = {
                                 "A_F", "A_F", "B_F", "B_T", "A_F"],
                    "inner": {"qn_tf": "!M_TF", "qn_ft": "!M_FT", "qn_tt": "!M_TT", "qn_ff": "!M_FF",
                              "q_tf": "M_TF", "q_ft": "M_FT", "q_tt": "M_TT", "q_ff": "M_FF"}},
+    "ids_fac_1": {"inputs": ["A_T", "A_F", "B_T", "B_F", "CI_T", "CI_F"], "outputs": {"CO_T": "M_T", "CO_F": "M_F"},
+                  "nodes": {"M_T": {"set": "A_T&B_T|A_T&CI_T|B_T&CI_T", "reset": "!A_T&!B_T&!CI_T"},
+                            "M_F": {"set": "A_F&B_F|A_F&CI_F|B_F&CI_F", "reset": "!A_F&!B_F&!CI_F"}},
+                  "legal": "!(A_T&A_F)&!(B_T&B_F)&!(CI_T&CI_F)",
+                  "sequence": ["A_T", "B_T", "A_T", "B_T", "A_T", "CI_T", "A_T", "CI_T", "A_F", "B_F", "A_F", "B_F",
+                               "A_F", "CI_F", "A_F", "CI_F", "B_T", "A_T", "B_T", "A_T", "B_T", "CI_T", "B_T", "B_F",
+                               "A_F", "B_F", "A_F", "B_F", "CI_T", "CI_F", "CI_F", "CI_T", "A_T", "B_F", "CI_T", "CI_F",
+                               "B_F", "A_T", "B_F", "CI_F", "CI_T", "B_T", "CI_T", "CI_F", "A_F"],
+                  "inner": {"zn_t": "!M_T", "zn_f": "!M_F"}},
 }
 
 # CORNERS
@@ -153,18 +162,25 @@ def reachable(cell):
     return list(found.values())
 
 
+def names(function):
+    return set(re.findall(r"[A-Za-z_]\w*", function))
+
+
 def toggle(cell, vector, nodes, pin):
     """One input change: (arcs it makes, the state after), where each arc is
     (pin, output, output edge, sense, side state). The side state holds the
-    other inputs and the state nodes that the output's function reads."""
+    state nodes that the output's function reads and the other inputs that
+    it or those nodes read."""
     moved = vector | {pin: 1 - vector[pin]}
     after = next_nodes(cell, moved, nodes)
     before_out, after_out = shown(cell, vector, nodes), shown(cell, moved, after)
-    inputs = {name: level for name, level in vector.items() if name != pin}
     made = []
     for output, function in CELLS[cell]["outputs"].items():
-        read = set(re.findall(r"[A-Za-z_]\w*", function))
-        side = inputs | {node: level for node, level in nodes.items() if node in read}
+        read = names(function)
+        for node in nodes:
+            if node in read:
+                read |= names(CELLS[cell]["nodes"][node]["set"]) | names(CELLS[cell]["nodes"][node]["reset"])
+        side = {name: level for name, level in (vector | nodes).items() if name in read and name != pin}
         if before_out[output] != after_out[output]:
             edge = "rise" if after_out[output] else "fall"
             sense = "positive_unate" if after_out[output] == moved[pin] else "negative_unate"

@@ -21,7 +21,8 @@ KIT_CORNER = "typical, 1.20 V, 25 C"
 NEIGHBOURS = {"ids_inv_1": ("sg13g2_inv_1", {"A": "A"}),
               "ids_c2_1": ("sg13g2_dlhq_1", {"A": "D"}),
               "ids_c2s_1": ("sg13g2_dlhq_1", {"A": "D"}),
-              "ids_xor2_1": ("sg13g2_xor2_1", {"A_T": "A", "B_T": "B", "Y_T": "X"})}
+              "ids_xor2_1": ("sg13g2_xor2_1", {"A_T": "A", "B_T": "B", "Y_T": "X"}),
+              "ids_fac_1": ("sg13g2_a21o_1", {"A_T": "A1", "B_T": "A2", "CI_T": "B1", "CO_T": "X"})}
 RIVALS = {"ids_c2_1": "ids_c2s_1", "ids_c2s_1": "ids_c2_1"}
 
 WHAT = {
@@ -38,8 +39,17 @@ WHAT = {
                   "data and falls once both are back at the spacer. The true half and the false half lie in ring "
                   "pairs of their own, and every drain of one is at least HR.DRAIN (2.0 um) from every drain of "
                   "the other.",
+    "ids_fac_1": "Dual-rail carry of a full adder: one NCL TH23 gate with hysteresis per rail, CO_T = TH23(A_T, B_T, "
+                 "CI_T) and CO_F = TH23(A_F, B_F, CI_F), in the complementary static form. A rail rises once two of "
+                 "its three inputs are high and falls only once all three are low. The pull-down of the inner node "
+                 "zn is AB + (A+B)(CI+CO) + CI CO and its pull-up the exact complement, so no device fights another "
+                 "and there is no keeper. The true half and the false half lie in ring pairs of their own, at least "
+                 "HR.DRAIN (2.0 um) apart.",
 }
 KIT_NOTE = {
+    "ids_fac_1": "The kit has no majority or threshold gate. The figures place this cell beside `sg13g2_a21o_1`, the "
+                 "kit's nearest majority-type gate, whose A1, A2 and B1 to X arcs stand beside A_T, B_T and CI_T "
+                 "to CO_T.",
     "ids_xor2_1": "The figures place this cell beside the kit's `sg13g2_xor2_1`, a single-rail static XOR2 at 1.2 V, "
                   "whose A to X arc stands beside A_T to Y_T.",
     "ids_c2_1": "The kit has no C-element. The figures place this cell beside the library's other C-element, "
@@ -76,6 +86,18 @@ SIZING = {
                                     "switch. At half width they hold qn against leakage at every corner and keep "
                                     "the input capacitance down."),
         ("MN6 MP6", "The output inverter is `ids_inv_1`'s, so Q drives like the library's inverter."),
+    ],
+    "ids_fac_1": [
+        ("MP1_T MP2_T MP3_T MP1_F MP2_F MP3_F", "The reset chain is three PMOS in series, so it takes the widest "
+                                                "finger (2.8 um)."),
+        ("MN1_T MN2_T MN3_T MN4_T MN5_T MN1_F MN2_F MN3_F MN4_F MN5_F", "The set paths are two NMOS in series "
+                                                                        "and take the widest NMOS finger (1.2 um)."),
+        ("MP4_T MP5_T MP6_T MP7_T MP8_T MP4_F MP5_F MP6_F MP7_F MP8_F", "The hold-0 paths, gated by CO, only "
+                                                                        "carry the held state, so they take half "
+                                                                        "width and keep the input load down."),
+        ("MN6_T MN7_T MN8_T MN6_F MN7_F MN8_F", "The hold-1 paths, gated by CO, at half width for the same reason."),
+        ("MN9_T MP9_T MN9_F MP9_F", "The output inverter is `ids_inv_1`'s, so each rail drives like the library's "
+                                    "inverter."),
     ],
     "ids_xor2_1": [
         ("MN1_TF MN2_TF MP1_TF MP2_TF MN1_FT MN2_FT MP1_FT MP2_FT MN1_TT MN2_TT MP1_TT MP2_TT MN1_FF MN2_FF MP1_FF "

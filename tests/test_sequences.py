@@ -16,6 +16,8 @@ SCRIPT = ROOT / "benches" / "sequences" / "sequences.py"
 STANDIN = CASES / "ids_xor2_1_standin.spice"
 AND_STANDIN = CASES / "ids_xor2_1_standin_and.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "ids_xor2_1.spice"  # written by make all
+FAC_EXTRACTED = ROOT / "build" / "extracted" / "ids_fac_1.spice"
+FAC_NOHYST = CASES / "ids_fac_1_standin_nohyst.spice"
 XOR2 = sequences.describe("ids_xor2_1", ROOT / "verilog" / "ids_xor2_1.v")
 XOR2_CHANGES = sequences.flatten(sequences.spacer_data_spacer(XOR2.pairs))
 
@@ -215,3 +217,25 @@ def test_single_rail_output_cell(tmp_path):
     assert found == [0, 1, 1, 0] * 16
     result = sequences.Result(16, 64, [], 0, (0.5, changes[1], "CD"), 1.0, [], [])
     assert "illegal_samples" not in sequences.report(cell, result)
+
+
+# HYSTERESIS OF THE CARRY
+# Two true inputs set CO_T, and it must hold while one of them is low again.
+HOLD = [("A_T", 1), ("B_T", 1), ("A_T", 0), ("B_T", 0)]
+
+
+def test_carry_holds_with_one_input_high(tmp_path):
+    result = sequences.bench("ids_fac_1", FAC_EXTRACTED, sequences.header("tt"), tmp_path,
+                             sequences=[sequences.Sequence("hysteresis walk", HOLD)])
+    for found in (result.expected, result.levels):
+        assert [levels["CO_T"] for levels in found] == [0, 1, 1, 0]
+        assert all(levels["CO_F"] == 0 for levels in found)
+    assert result.mismatches == []
+
+
+def test_carry_without_hysteresis_gives_mismatches(tmp_path):
+    fac = sequences.describe("ids_fac_1", ROOT / "verilog" / "ids_fac_1.v")
+    chosen = sequences.spacer_data_spacer(fac.pairs)[:6]
+    result = sequences.bench("ids_fac_1", FAC_NOHYST, sequences.header("tt"), tmp_path, sequences=chosen)
+    assert result.mismatches
+    assert {output for _, output, _, _, _ in result.mismatches} <= {"CO_T", "CO_F"}

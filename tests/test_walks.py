@@ -17,10 +17,10 @@ LOOSE = {"inputs": ["A", "B", "C"], "outputs": {"Q": "IQ"},
          "nodes": {"IQ": {"set": "A&(B|C)", "reset": "!A&!B&!C"}},
          "sequence": ["A", "B", "A", "B", "A", "C", "A", "C", "B", "A", "B", "A", "C", "A", "A", "C", "B", "C", "A"]}
 
-# A C-element of A and the true rail of B_T/B_F, whose two B rails are never
-# high together.
+# A C-element of A and the true rail of B_T/B_F, which resets only once both
+# B rails are low. The two B rails are never high together.
 RAILED = {"inputs": ["A", "B_T", "B_F"], "outputs": {"Q": "IQ"},
-          "nodes": {"IQ": {"set": "A&B_T", "reset": "!A&!B_T"}},
+          "nodes": {"IQ": {"set": "A&B_T", "reset": "!A&!B_T&!B_F"}},
           "legal": "!(B_T&B_F)"}
 
 
@@ -78,6 +78,14 @@ def test_no_arc_starts_or_ends_on_an_illegal_code(monkeypatch):
     for (pin, *_), sides in arcs.items():
         for side in sides:
             assert cells.allowed("case_railed", side | {pin: 0}) and cells.allowed("case_railed", side | {pin: 1})
+
+
+def test_side_states_hold_only_what_the_output_reads():
+    for (pin, output, _, _), sides in cells.state_arcs("ids_fac_1").items():
+        rail = output[-1]
+        for side in sides:
+            assert set(side) == {f"A_{rail}", f"B_{rail}", f"CI_{rail}", f"M_{rail}"} - {pin}
+    assert all(len(side) == 5 for sides in cells.state_arcs("ids_xor2_1").values() for side in sides)
 
 
 @pytest.mark.parametrize("cell", ["ids_c2_1", "case_loose", "case_railed"])

@@ -8,8 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path[:0] = [str(ROOT / "benches" / "spacing")]
 import node_spacing  # noqa: E402
 
-CELLS = ["ids_xor2_1"]
-BENCHES = {"ids_xor2_1": "qcrit_xor2"}
+CELLS = ["ids_xor2_1", "ids_fac_1"]
+BENCHES = {"ids_xor2_1": "qcrit_xor2", "ids_fac_1": "qcrit_fac"}
 CORNERS = ["tt", "ss"]
 SPEC_RUNS = ROOT / "build" / "signoff" / "idle_spacer" / "spec"
 

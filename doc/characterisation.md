@@ -32,7 +32,7 @@ Every table entry takes the slowest side state at that entry (`measure.slowest`)
 ## State-holding cells
 
 A state-holding cell is described in `char/cells.py` by its state nodes, each set and reset by a function of the inputs and held otherwise, and by the functions of its outputs over inputs and nodes.
-From every input low, the characteriser walks every state that single input toggles reach, and lists each arc (input, output, output edge and sense) with each side state it is made from, where a side state holds the other inputs and the nodes that the output's function reads.
+From every input low, the characteriser walks every state that single input toggles reach, and lists each arc (input, output, output edge and sense) with each side state it is made from, where a side state holds the nodes that the output's function reads and the other inputs that it or those nodes read.
 Each cell also carries a fixed sequence of input toggles, and the characteriser first plays it on the model.
 If the sequence misses any arc from any of its side states, the characteriser stops with the cell, the arc, the side state and the corner, and writes no Liberty.
 
@@ -43,6 +43,9 @@ Its second, fourth, sixth and eighth toggles make the four arcs, each from its o
 Its 16 arcs come from 24 side states, because every falling arc can start with the other A or B rail high or low.
 `cells.cover` writes its sequence of 57 toggles: from each state, the nearest toggle (by a breadth-first search over allowed vectors) that makes an arc and side state not yet made.
 35 of the 57 toggles make an arc.
+
+Each rail of `ids_fac_1` is one node, set by two of its three inputs and reset by none.
+The inputs of the other rail drive only the other half, so they are left out of its side states, which leaves 12 arcs from 18 side states and a sequence of 45 toggles (22 of them make an arc), where all six inputs would give 48 side states and 120 toggles.
 
 The sequence runs in one ngspice session for each slew, and the session repeats it for each of the five loads.
 A toggle that makes an arc ramps at that slew and is followed by 4 ns for the outputs to settle.
@@ -76,6 +79,7 @@ Runs are spread over one worker for each core, and each ngspice run uses one thr
 For `ids_inv_1` and `ids_tap_1` a corner takes 7 runs: 5 slews of the inverter's input and one leakage run for each cell.
 Each C-element adds 6 runs: its sequence at 5 slews and one leakage run.
 `ids_xor2_1` adds 6 more, and its five sequence runs, of about 65 s each, set the length of a corner: `make all` at 24e98e8 took 70.4 s at tt and 68.1 s at ss with 8 workers, where the four other cells alone had taken 8.5 s and 8.0 s with 2 workers.
+`ids_fac_1` adds 6 more.
 
 ## Reading the tables
 
