@@ -35,7 +35,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - Critical-charge runs at 16 steps for every node and state exceed the CI budget many times over.
      - high
      - One bisection for each node, a screen at the least charge for the other states, adaptive time step, one session per cell and state.
-     - Each ``qcrit_*`` bench prints its probe count and time for each corner (``probes``, ``seconds``), and ``.ci/run`` prints the stage times. ``qcrit_xor2`` is the first bench of a dual-rail cell: in the CI run at 861df20 it took 1,162 probes in 712 s at tt and 1,167 in 703 s at ss, against 92 probes in 15 s for ``ids_c2s_1``, because its 28 nodes are screened over 29 held states. It sets the length of the sign-off's ``spec`` check (759 s). The benches of the carry, completion and sum cells are not built yet, so the whole count is not measured.
+     - Each ``qcrit_*`` bench prints its probe count and time for each corner (``probes``, ``seconds``), and ``.ci/run`` prints the stage times. ``qcrit_xor2`` is the first bench of a dual-rail cell: in the CI run at 861df20 it took 1,162 probes in 712 s at tt and 1,167 in 703 s at ss, against 92 probes in 15 s for ``ids_c2s_1``, because its 28 nodes are screened over 29 held states. It sets the length of the sign-off's ``spec`` check (759 s). ``qcrit_fac`` took 1,198 probes in 416 s at tt and 1,180 in 421 s at ss in the CI run at 2f20208, where the two benches ran side by side and ``spec`` took 653 s. The benches of the completion and sum cells are not built yet, so the whole count is not measured.
    * - R5
      - HR.DRAIN on output drains only passes a layout where two C-elements of opposite halves hold 0 about 1 um apart.
      - medium-high
@@ -65,7 +65,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - Characterisation was counted at 24 core-minutes where 33 are needed.
      - medium
      - The budget carries the counted figure. Each ngspice session sweeps the five loads of one slew and measures both input edges, so the models are set up once for 10 edges.
-     - ``char/characterise.py`` prints its run count and time for each corner, and ``.ci/run`` prints the stage times. The count is checked again as cells are added. Since ``ids_xor2_1``, whose 57-toggle sequence makes 24 arcs and side states, a corner takes 25 runs (77.4 s at tt and 68.0 s at ss with 8 workers in the CI run at 861df20), and each of its five sequence runs takes about a minute, so the build stage on 2 cores is set by that cell.
+     - ``char/characterise.py`` prints its run count and time for each corner, and ``.ci/run`` prints the stage times. The count is checked again as cells are added. Since ``ids_xor2_1``, whose 57-toggle sequence makes 24 arcs and side states, a corner takes 25 runs (77.4 s at tt and 68.0 s at ss with 8 workers in the CI run at 861df20), and each of its five sequence runs takes about a minute, so the build stage on 2 cores is set by that cell. ``ids_fac_1`` adds 6 runs with a 45-toggle sequence, after its side states were narrowed to the inputs of its own rail (120 toggles otherwise), and a corner took 82.6 s at tt and 70.7 s at ss in the CI run at 2f20208.
    * - R11
      - A supply sag to 1.5 V slows the logic only 2.6 times, and a count of operations cannot tell a stall from steady completion.
      - low-medium

@@ -27,9 +27,26 @@ The least distance is 2.000 um, between `n2_tf` (true) and `n2_tt` (false), so H
 | `Y_T` | > 1 pC / > 1 pC | 19.145 | 10.375 | 20.005 | 8.725 | 16.115 | 20.272 | 9.169 | 19.605 | 11.165 | 17.805 | 13.985 | 18.355 | 10.925 | 15.325 |
 | critical charge (fC) |  | 77.04 / 62.08 | 74.99 / 58.82 | 69.16 / 57.25 | 65.52 / 52.8 | > 1 pC / > 1 pC | 83.54 / 65.52 | 81.31 / 65.52 | 77.04 / 71.05 | 74.99 / 69.16 | 132.2 / 135.8 | 128.6 / 125.2 | 69.16 / 54.25 | 65.52 / 51.4 | > 1 pC / > 1 pC |
 
+## ids_fac_1
+
+The least distance is 2.380 um, between `reset_ab_t` (true) and `reset_ab_f` (false), so HR.DRAIN (2 um) is met.
+
+| true node | critical charge (fC) | CO_F | hold_cz_f | hold_or_f | hold_orz_f | reset_ab_f | reset_b_f | set_ab_f | set_or_f | zn_f |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `CO_T` | 125.2 / 98.22 | 17.980 | 11.830 | 12.530 | 11.830 | 10.180 | 14.730 | 14.730 | 10.180 | 10.970 |
+| `hold_cz_t` | 63.78 / 51.4 | 11.830 | 5.680 | 7.996 | 7.449 | 5.286 | 9.236 | 8.580 | 4.030 | 4.820 |
+| `hold_or_t` | never exposed / never exposed | 12.530 | 7.996 | 7.080 | 6.380 | 4.730 | 9.280 | 10.194 | 6.339 | 5.520 |
+| `hold_orz_t` | 77.04 / 79.15 | 11.830 | 7.449 | 6.380 | 5.680 | 4.030 | 8.580 | 9.562 | 5.835 | 4.820 |
+| `reset_ab_t` | 83.54 / 67.32 | 10.180 | 5.286 | 4.730 | 4.030 | 2.380 | 6.930 | 7.482 | 3.690 | 3.170 |
+| `reset_b_t` | 85.82 / 72.99 | 14.730 | 9.236 | 9.280 | 8.580 | 6.930 | 11.480 | 11.821 | 7.482 | 7.720 |
+| `set_ab_t` | 77.04 / 62.08 | 14.730 | 8.580 | 10.194 | 9.562 | 7.482 | 11.821 | 11.480 | 6.930 | 7.720 |
+| `set_or_t` | 63.78 / 48.7 | 10.180 | 4.030 | 6.339 | 5.835 | 3.690 | 7.482 | 6.930 | 2.380 | 3.170 |
+| `zn_t` | 63.78 / 48.7 | 10.970 | 4.820 | 5.520 | 4.820 | 3.170 | 7.720 | 7.720 | 3.170 | 3.960 |
+| critical charge (fC) |  | 125.2 / 98.22 | 63.78 / 51.4 | never exposed / never exposed | 77.04 / 79.15 | 83.54 / 67.32 | 85.82 / 72.99 | 77.04 / 62.08 | 63.78 / 48.7 | 63.78 / 48.7 |
+
 ## Runs
 
 This page is written by `benches/spacing/report.py`.
 
-- Distances: `build/gds/CELL.gds` against `build/netlist/CELL.spice`, at fa138f7.
-- Critical charges: the `qcrit_*` bench of each cell in the sign-off of the CI run at 861df20 on a clean clone, at tt and ss.
+- Distances: `build/gds/CELL.gds` against `build/netlist/CELL.spice`, at 2f20208.
+- Critical charges: the `qcrit_*` bench of each cell in the sign-off of the CI run at 2f20208 on a clean clone, at tt and ss.
