@@ -64,12 +64,15 @@ class SequenceError(Exception):
     pass
 
 
+def names_in(function):
+    return set(re.findall(r"[A-Za-z_]\w*", function))
+
+
 def evaluate(function, values):
     """Value (0 or 1) of a Liberty function of !, &, | and ^ for the pin values."""
     if not re.fullmatch(r"[\w\s!&|^()]+", function):
         raise FunctionError(f"'{function}' is no function of !, &, | and ^")
-    names = set(re.findall(r"[A-Za-z_]\w*", function))
-    if missing := names - set(values):
+    if missing := names_in(function) - set(values):
         raise FunctionError(f"'{function}' names {', '.join(sorted(missing))}, which has no value")
     text = re.sub(r"[A-Za-z_]\w*", lambda found: str(int(bool(values[found.group()]))), function)
     return eval(text.replace("!", "1-"), {"__builtins__": {}}) & 1
@@ -162,10 +165,6 @@ def reachable(cell):
     return list(found.values())
 
 
-def names(function):
-    return set(re.findall(r"[A-Za-z_]\w*", function))
-
-
 def toggle(cell, vector, nodes, pin):
     """One input change: (arcs it makes, the state after), where each arc is
     (pin, output, output edge, sense, side state). The side state holds the
@@ -176,10 +175,10 @@ def toggle(cell, vector, nodes, pin):
     before_out, after_out = shown(cell, vector, nodes), shown(cell, moved, after)
     made = []
     for output, function in CELLS[cell]["outputs"].items():
-        read = names(function)
+        read = names_in(function)
         for node in nodes:
             if node in read:
-                read |= names(CELLS[cell]["nodes"][node]["set"]) | names(CELLS[cell]["nodes"][node]["reset"])
+                read |= names_in(CELLS[cell]["nodes"][node]["set"]) | names_in(CELLS[cell]["nodes"][node]["reset"])
         side = {name: level for name, level in (vector | nodes).items() if name in read and name != pin}
         if before_out[output] != after_out[output]:
             edge = "rise" if after_out[output] else "fall"

@@ -149,7 +149,7 @@ def test_two_side_states_of_unequal_delay_in_both_orders(monkeypatch):
 
 
 def test_rise_energy_takes_the_load_charge_at_the_end_of_the_window():
-    # By hand: 2.5 pJ from the supply, less 1 pW for 10 ns, less the 200 fF
+    # Expected: 2.5 pJ from the supply, less 1 pW for 10 ns, less the 200 fF
     # load charged to 3.0 V from 3.3 V (1.98 pJ), leaves 0.52 pJ. Taking the
     # full swing would give 0.322 pJ.
     tasks = [fake_walk("ids_c2_1", slew, [0.1]) for slew in cells.SLEWS]

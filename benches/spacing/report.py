@@ -1,11 +1,11 @@
 import argparse
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-sys.path[:0] = [str(ROOT / "benches" / "spacing")]
+sys.path[:0] = [str(ROOT / "benches" / "spacing"), str(ROOT / "char")]
+import characterise  # noqa: E402
 import node_spacing  # noqa: E402
 
 CELLS = ["ids_xor2_1", "ids_fac_1"]
@@ -16,14 +16,6 @@ SPEC_RUNS = ROOT / "build" / "signoff" / "idle_spacer" / "spec"
 
 class ReportError(Exception):
     pass
-
-
-def commit():
-    try:
-        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no git commit"
 
 
 # CRITICAL CHARGE
@@ -109,7 +101,7 @@ def main(argv=None):
     except (ReportError, node_spacing.SpacingError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(page(found, commit(), args.source))
+    Path(args.out).write_text(page(found, characterise.commit(), args.source))
     print(f"wrote {args.out}")
     return 0
 
