@@ -12,9 +12,9 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists gds lef extracted lib verilog views datasheets hardening test signoff clean
+.PHONY: all netlists gds lef extracted lib verilog views datasheets block hardening test signoff clean
 
-all: $(PYTHON) netlists gds lef lib verilog
+all: $(PYTHON) netlists gds lef lib verilog block
 
 # PYTHON PACKAGES
 $(VENV)/bin/python: requirements.txt
@@ -76,6 +76,28 @@ views: lef lib verilog
 
 datasheets: | $(PYTHON)
 	$(PYTHON) char/datasheet.py --out doc/datasheets
+
+# BLOCK
+# OpenROAD runs the project's own Tcl on one thread. The flow and the merge
+# write each result under a temporary name first, so a failed step leaves
+# none behind.
+BLOCK_FLOW := block/flow.tcl block/groups.tcl block/placement.tcl
+BLOCK_ROUTED := build/block/adder4.odb build/block/adder4.def build/block/adder4_routed.v build/block/adder4_summary.txt
+
+block: build/block/adder4.gds doc/reports/adder4.png
+
+$(BLOCK_ROUTED) &: block/adder4.v block/adder4_groups.txt $(BLOCK_FLOW) $(RULES) $(wildcard lef/*.lef) lib/idle_spacer_tt_3p30V_25C.lib
+	@mkdir -p build/block
+	BLOCK_NETLIST=block/adder4.v BLOCK_GROUPS=block/adder4_groups.txt BLOCK_OUT=build/block \
+	  openroad -no_init -no_splash -threads 1 -exit block/flow.tcl > build/block/flow.log 2>&1 \
+	  || { grep -E '^(Error|\[ERROR)' build/block/flow.log; echo "make block: the flow stopped, see build/block/flow.log"; exit 1; }
+	@cat build/block/adder4_summary.txt
+
+build/block/adder4.gds: build/block/adder4.def block/write_gds.py $(GDS) | $(PYTHON)
+	$(PYTHON) block/write_gds.py $< $@
+
+doc/reports/adder4.png: build/block/adder4.gds block/picture.py | $(PYTHON)
+	$(PYTHON) block/picture.py $< $@ --scratch build/block/adder4.png.part
 
 # HARDENING RULES
 # The GDS files are not prerequisites here: a missing one must fail the run,
