@@ -1,6 +1,6 @@
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CELLS := ids_inv_1 ids_tap_1 ids_c2_1 ids_c2s_1 ids_xor2_1 ids_fac_1
+CELLS := ids_inv_1 ids_tap_1 ids_c2_1 ids_c2s_1 ids_xor2_1 ids_fac_1 ids_cd2_1
 RULES := rules/idle_spacer_rules.toml
 export PDK := ihp-sg13g2
 

@@ -6,7 +6,8 @@ import re
 # state-holding cell names its state nodes, each set and reset by a function of
 # the inputs and held otherwise, the fixed sequence of input toggles, from
 # every input low, that the characteriser plays to reach each of its arcs, and
-# the level of each inner net of the schematic that stores the state.
+# the level of each inner net of the schematic that stores the state or
+# carries an input to the stored node. Operating points start from these.
 C_ELEMENT = {"inputs": ["A", "B"], "outputs": {"Q": "IQ"}, "nodes": {"IQ": {"set": "A&B", "reset": "!A&!B"}},
              "sequence": ["A", "B", "A", "B", "B", "A", "B", "A"], "inner": {"qn": "!IQ"}}
 CELLS = {
@@ -36,6 +37,13 @@ CELLS = {
                                "A_F", "B_F", "A_F", "B_F", "CI_T", "CI_F", "CI_F", "CI_T", "A_T", "B_F", "CI_T", "CI_F",
                                "B_F", "A_T", "B_F", "CI_F", "CI_T", "B_T", "CI_T", "CI_F", "A_F"],
                   "inner": {"zn_t": "!M_T", "zn_f": "!M_F"}},
+    "ids_cd2_1": {"inputs": ["A_T", "A_F", "B_T", "B_F"], "outputs": {"CD": "IQ"},
+                  "nodes": {"IQ": {"set": "(A_T|A_F)&(B_T|B_F)", "reset": "!A_T&!A_F&!B_T&!B_F"}},
+                  "legal": "!(A_T&A_F)&!(B_T&B_F)",
+                  "sequence": ["A_T", "B_T", "A_T", "B_T", "A_T", "B_F", "A_T", "B_F", "A_F", "B_T", "B_T", "A_F",
+                              "A_F", "B_F", "A_F", "A_T", "B_F", "A_T", "B_T", "A_T", "A_T", "B_T", "B_T", "A_F",
+                              "A_F", "B_T", "B_F", "A_T", "A_T", "B_F", "B_F", "A_F"],
+                  "inner": {"qn": "!IQ", "a_or": "A_T|A_F", "b_or": "B_T|B_F"}},
 }
 
 # CORNERS

@@ -22,7 +22,8 @@ NEIGHBOURS = {"ids_inv_1": ("sg13g2_inv_1", {"A": "A"}),
               "ids_c2_1": ("sg13g2_dlhq_1", {"A": "D"}),
               "ids_c2s_1": ("sg13g2_dlhq_1", {"A": "D"}),
               "ids_xor2_1": ("sg13g2_xor2_1", {"A_T": "A", "B_T": "B", "Y_T": "X"}),
-              "ids_fac_1": ("sg13g2_a21o_1", {"A_T": "A1", "B_T": "A2", "CI_T": "B1", "CO_T": "X"})}
+              "ids_fac_1": ("sg13g2_a21o_1", {"A_T": "A1", "B_T": "A2", "CI_T": "B1", "CO_T": "X"}),
+              "ids_cd2_1": ("sg13g2_or2_1", {"A_T": "A", "B_T": "B", "CD": "X"})}
 RIVALS = {"ids_c2_1": "ids_c2s_1", "ids_c2s_1": "ids_c2_1"}
 
 WHAT = {
@@ -45,11 +46,16 @@ WHAT = {
                  "zn is AB + (A+B)(CI+CO) + CI CO and its pull-up the exact complement, so no device fights another "
                  "and there is no keeper. The true half and the false half lie in ring pairs of their own, at least "
                  "HR.DRAIN (2.0 um) apart.",
+    "ids_cd2_1": "Completion detector of two dual-rail inputs: an OR2 of each input pair feeds a symmetric "
+                 "C-element (the form of `ids_c2s_1`), so CD = C(A_T + A_F, B_T + B_F). CD rises once both input "
+                 "pairs carry data and falls once both are back at the spacer, and holds while only one is.",
 }
 KIT_NOTE = {
     "ids_fac_1": "The kit has no majority or threshold gate. The figures place this cell beside `sg13g2_a21o_1`, the "
                  "kit's nearest majority-type gate, whose A1, A2 and B1 to X arcs stand beside A_T, B_T and CI_T "
                  "to CO_T.",
+    "ids_cd2_1": "The kit has no completion detector. The figures place this cell beside `sg13g2_or2_1`, the kit "
+                 "cell of its first stage, whose A and B to X arcs stand beside A_T and B_T to CD.",
     "ids_xor2_1": "The figures place this cell beside the kit's `sg13g2_xor2_1`, a single-rail static XOR2 at 1.2 V, "
                   "whose A to X arc stands beside A_T to Y_T.",
     "ids_c2_1": "The kit has no C-element. The figures place this cell beside the library's other C-element, "
@@ -98,6 +104,16 @@ SIZING = {
         ("MN6_T MN7_T MN8_T MN6_F MN7_F MN8_F", "The hold-1 paths, gated by CO, at half width for the same reason."),
         ("MN9_T MP9_T MN9_F MP9_F", "The output inverter is `ids_inv_1`'s, so each rail drives like the library's "
                                     "inverter."),
+    ],
+    "ids_cd2_1": [
+        ("MN1 MN2 MP1 MP2 MN4 MN5 MP4 MP5", "Each NOR2 stacks two PMOS of the widest finger (2.8 um), which pull up "
+                                            "about as hard as one 1.4 um device, against one 0.6 um NMOS, the "
+                                            "ratio of `ids_inv_1`."),
+        ("MN3 MP3 MN6 MP6", "The OR2 inverters are `ids_inv_1`'s and drive the C-element's inputs."),
+        ("MN7 MN8 MP7 MP8", "The C-element is `ids_c2s_1` with its sizes. The first series pairs take the widest "
+                            "fingers."),
+        ("MN9 MN10 MN11 MP9 MP10 MP11", "The second pair and the bridge at half width, as in `ids_c2s_1`."),
+        ("MN12 MP12", "The output inverter is `ids_inv_1`'s, so CD drives like the library's inverter."),
     ],
     "ids_xor2_1": [
         ("MN1_TF MN2_TF MP1_TF MP2_TF MN1_FT MN2_FT MP1_FT MP2_FT MN1_TT MN2_TT MP1_TT MP2_TT MN1_FF MN2_FF MP1_FF "

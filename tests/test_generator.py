@@ -12,7 +12,7 @@ GENERATE = [sys.executable, str(RULES.parent.parent / "layout" / "generate.py")]
 
 
 def test_every_cell_builds():
-    assert CELLS == ["ids_c2_1", "ids_c2s_1", "ids_fac_1", "ids_inv_1", "ids_tap_1", "ids_xor2_1"]
+    assert CELLS == ["ids_c2_1", "ids_c2s_1", "ids_cd2_1", "ids_fac_1", "ids_inv_1", "ids_tap_1", "ids_xor2_1"]
     for name in CELLS:
         assert build(name).top.name == name
 

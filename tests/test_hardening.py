@@ -29,7 +29,7 @@ def test_case_markers(case_results, name):
     assert counts == {rule: expected.get(rule, 0) for rule in CATEGORIES}
 
 
-@pytest.mark.parametrize("cell", ["ids_inv_1", "ids_tap_1", "ids_c2_1", "ids_c2s_1", "ids_xor2_1", "ids_fac_1"])
+@pytest.mark.parametrize("cell", ["ids_inv_1", "ids_tap_1", "ids_c2_1", "ids_c2s_1", "ids_xor2_1", "ids_fac_1", "ids_cd2_1"])
 def test_cells_pass(cell, tmp_path):
     counts, _ = run_deck(ROOT / f"build/gds/{cell}.gds", tmp_path / f"{cell}.lyrdb")
     assert counts == dict.fromkeys(CATEGORIES, 0)

@@ -74,3 +74,27 @@ def test_cell_without_a_bench_fails(tmp_path, capsys):
     assert report.main(["--runs", str(tmp_path), "--out", str(tmp_path / "out.md"), "ids_nokit_1"]) == 1
     assert "no qcrit bench is known" in capsys.readouterr().err
     assert not (tmp_path / "out.md").exists()
+
+
+# SINGLE OUTPUT
+PAIRS = [("a_or", "b_or", 3.0), ("a_or", "CD", 1.5), ("b_or", "CD", 2.5), ("a_or", "VSS", 0.4)]
+SINGLE = {"tt": {"a_or": "120", "b_or": "121", "CD": "122"}, "ss": {"a_or": "90", "b_or": "91", "CD": "92"}}
+
+
+def test_all_pairs_fills_the_upper_triangle_and_finds_the_closest():
+    headers, rows, closest = report.all_pairs(PAIRS, SINGLE, "case_single")
+    assert headers == ["node", "critical charge (fC)", "b_or", "CD"]
+    assert rows == [["`a_or`", "120 / 90", "3.000", "1.500"], ["`b_or`", "121 / 91", "", "2.500"]]
+    assert closest == ("a_or", "CD", 1.5)
+
+
+def test_closest_pair_is_found_in_either_order():
+    swapped = [("a_or", "b_or", 1.0), ("a_or", "CD", 1.5), ("b_or", "CD", 2.5)]
+    assert report.all_pairs(swapped, SINGLE, "case_single")[2] == ("a_or", "b_or", 1.0)
+    assert report.all_pairs(list(reversed(swapped)), SINGLE, "case_single")[2] == ("a_or", "b_or", 1.0)
+
+
+def test_single_output_node_without_critical_charge_fails():
+    charges = {"tt": dict(SINGLE["tt"]), "ss": {"a_or": "90", "b_or": "91"}}
+    with pytest.raises(report.ReportError, match="at ss has no node CD"):
+        report.all_pairs(PAIRS, charges, "case_single")

@@ -8,8 +8,9 @@ sys.path[:0] = [str(ROOT / "benches" / "spacing"), str(ROOT / "char")]
 import characterise  # noqa: E402
 import node_spacing  # noqa: E402
 
-CELLS = ["ids_xor2_1", "ids_fac_1"]
-BENCHES = {"ids_xor2_1": "qcrit_xor2", "ids_fac_1": "qcrit_fac"}
+CELLS = ["ids_xor2_1", "ids_fac_1", "ids_cd2_1"]
+BENCHES = {"ids_xor2_1": "qcrit_xor2", "ids_fac_1": "qcrit_fac", "ids_cd2_1": "qcrit_cd2"}
+SINGLE_OUTPUT = {"ids_cd2_1"}  # no true and false halves, so every node is measured against every other
 CORNERS = ["tt", "ss"]
 SPEC_RUNS = ROOT / "build" / "signoff" / "idle_spacer" / "spec"
 
@@ -57,6 +58,30 @@ def matrix(result, charges):
     return headers, rows
 
 
+def all_pairs(rows, charges, cell):
+    """Rows of every node against the nodes after it, in um, with each node's
+    critical charge at both corners, and the closest pair."""
+    supplies = {name.upper() for name in node_spacing.SUPPLIES}
+    distances = {}
+    for first, second, gap in rows:
+        if first.upper() not in supplies and second.upper() not in supplies:
+            distances[first, second] = distances[second, first] = gap
+    nodes = sorted({first for first, _ in distances}, key=node_spacing.node_key)
+    for node in nodes:
+        for corner in CORNERS:
+            if node not in charges[corner]:
+                raise ReportError(f"{cell}: the qcrit bench at {corner} has no node {node}")
+    if len(nodes) < 2:
+        raise ReportError(f"{cell}: fewer than two nodes to measure")
+    headers = ["node", "critical charge (fC)", *nodes[1:]]
+    table = [[f"`{node}`", " / ".join(charges[corner][node] for corner in CORNERS),
+              *(f"{distances[node, other]:.3f}" if index > row else "" for index, other in enumerate(nodes[1:], 1))]
+             for row, node in enumerate(nodes[:-1])]
+    closest = min(((first, second, gap) for (first, second), gap in distances.items()
+                   if node_spacing.node_key(first) < node_spacing.node_key(second)), key=lambda item: item[2])
+    return headers, table, closest
+
+
 def page(found, run, source="the sign-off run on the same build"):
     lines = ["# Node spacing of the dual-rail cells", "",
              "A dual-rail cell draws its true half and its false half in separate ring pairs, and HR.DRAIN (2.0 um) "
@@ -70,6 +95,14 @@ def page(found, run, source="the sign-off run on the same build"):
              "VDD and VSS are left out of the tables because no strike moves them, but the least distance below "
              "counts their diffusions too.", ""]
     for cell, (result, headers, rows) in found.items():
+        if cell in SINGLE_OUTPUT:
+            first, second, gap = result
+            lines += [f"## {cell}", "",
+                      f"`{cell}` has a single output and no true and false halves, so HR.DRAIN does not apply. The "
+                      "table gives the distance between every two of its nodes, for a strike that reaches two of "
+                      f"them at once. The closest pair is `{first}` and `{second}`, {gap:.3f} um apart.", "",
+                      node_spacing.markdown(headers, rows), ""]
+            continue
         first, second, gap = result.least
         verdict = "met" if result.met else "not met"
         lines += [f"## {cell}", "",
@@ -94,10 +127,14 @@ def main(argv=None):
         for cell in args.cells or CELLS:
             if cell not in BENCHES:
                 raise ReportError(f"{cell}: no qcrit bench is known for it")
-            result = node_spacing.dual_rail(ROOT / "build" / "gds" / f"{cell}.gds",
-                                            ROOT / "build" / "netlist" / f"{cell}.spice")
+            gds, netlist = ROOT / "build" / "gds" / f"{cell}.gds", ROOT / "build" / "netlist" / f"{cell}.spice"
             charges = {corner: critical_charges(cell, corner, args.runs) for corner in CORNERS}
-            found[cell] = (result, *matrix(result, charges))
+            if cell in SINGLE_OUTPUT:
+                headers, rows, closest = all_pairs(node_spacing.struck_pairs(gds, netlist)[1], charges, cell)
+                found[cell] = (closest, headers, rows)
+            else:
+                result = node_spacing.dual_rail(gds, netlist)
+                found[cell] = (result, *matrix(result, charges))
     except (ReportError, node_spacing.SpacingError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -15,8 +15,9 @@ Cells are drawn on one template, the site `ids_hv` of 0.48 um by 7.98 um (`doc/t
 | `ids_c2s_1` | Q = C(A, B), symmetric C-element | 7.68 by 7.98 |
 | `ids_xor2_1` | Y = A ^ B, dual-rail DIMS exclusive OR | 32.64 by 7.98 |
 | `ids_fac_1` | CO = maj(A, B, CI), dual-rail carry of a full adder, one TH23 gate with hysteresis per rail | 19.68 by 7.98 |
+| `ids_cd2_1` | CD = C(A_T + A_F, B_T + B_F), completion detector of two dual-rail inputs | 14.88 by 7.98 |
 
-The DIMS and threshold cells, the completion detector and the 4-bit adder follow; `signoff/pending` lists every part not built yet.
+The sum cell, the TH23 gate, the buffer, tie and fill cells follow; `signoff/pending` lists every part not built yet.
 
 ## Flow of one cell
 
