@@ -19,6 +19,6 @@ It is drawn on the `ids_hv` template with both tap rings and takes 7.661 um2.
 
 ## Runs
 
-- tt: `lib/idle_spacer_tt_3p30V_25C.lib`, ngspice runs of char/characterise.py at 695bf5e.
-- ss: `lib/idle_spacer_ss_3p00V_125C.lib`, ngspice runs of char/characterise.py at 695bf5e.
+- tt: `lib/idle_spacer_tt_3p30V_25C.lib`, ngspice runs of char/characterise.py at 0d43fa6-dirty.
+- ss: `lib/idle_spacer_ss_3p00V_125C.lib`, ngspice runs of char/characterise.py at 0d43fa6-dirty.
 - The extracted netlist of this cell holds no device, so its leakage in simulation is zero. The well junctions that it biases are not modelled there.
