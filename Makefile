@@ -90,7 +90,8 @@ $(BLOCK_ROUTED) &: block/adder4.v block/adder4_groups.txt $(BLOCK_FLOW) $(RULES)
 	@mkdir -p build/block
 	BLOCK_NETLIST=block/adder4.v BLOCK_GROUPS=block/adder4_groups.txt BLOCK_OUT=build/block \
 	  openroad -no_init -no_splash -threads 1 -exit block/flow.tcl > build/block/flow.log 2>&1 \
-	  || { grep -E '^(Error|\[ERROR)' build/block/flow.log; echo "make block: the flow stopped, see build/block/flow.log"; exit 1; }
+	  || { grep -E '^(Error|\[ERROR)' build/block/flow.log; \
+	       echo "make block: the flow stopped in step '$$(sed -n 's/^== \(.*\) (.*/\1/p' build/block/flow.log | tail -1)', see build/block/flow.log"; exit 1; }
 	@cat build/block/adder4_summary.txt
 
 build/block/adder4.gds: build/block/adder4.def block/write_gds.py $(GDS) | $(PYTHON)

@@ -97,7 +97,8 @@ puts "rows: $rows of $row_sites sites, $spacers tap-only rows between groups, $p
 
 # FLOORPLAN
 # The core origin lies on the site and row grid, so the Metal2 tracks at
-# x = 0.48k cross every signal pin.
+# x = 0.48k cross every signal pin. The ring takes 7 um beside the core, and
+# the rest of each margin leaves room for the pins' wires.
 step "floorplan"
 set margin_x [expr {33 * $site_width}]
 set margin_y [expr {2 * $row_height}]

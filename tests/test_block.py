@@ -111,7 +111,8 @@ def pin_faults(macro, step):
         for left, bottom, right, top in pin["rects"]:
             first = -(-(left + VIA / 2 - 1e-9) // step)
             track = first * step
-            fits |= track + VIA / 2 <= right + 1e-9 and top - bottom >= VIA - 1e-9
+            inside = 0 < track < macro["width"] - 1e-9
+            fits |= inside and track + VIA / 2 <= right + 1e-9 and top - bottom >= VIA - 1e-9
         if not fits:
             faults.append(f"{macro['name']} pin {name} is crossed by no Metal2 track")
     return faults
@@ -129,9 +130,11 @@ def test_lef_pins_on_routed_metal2_tracks(path):
 
 
 def test_pin_off_track_is_found():
-    macro = {"name": "case", "pins": {"A": {"use": "SIGNAL", "rects": [(0.83, 1.87, 1.09, 4.51)]}}}
+    macro = {"name": "case", "width": 2.4, "pins": {"A": {"use": "SIGNAL", "rects": [(0.83, 1.87, 1.09, 4.51)]}}}
     assert pin_faults(macro, 0.48) == []
     macro["pins"]["A"]["rects"] = [(0.59, 1.87, 0.85, 4.51)]
+    assert pin_faults(macro, 0.48) == ["case pin A is crossed by no Metal2 track"]
+    macro["pins"]["A"]["rects"] = [(2.27, 1.87, 2.53, 4.51)]
     assert pin_faults(macro, 0.48) == ["case pin A is crossed by no Metal2 track"]
 
 
@@ -185,7 +188,7 @@ def test_block_pins_on_metal2_and_metal3_tracks():
 
 # ROWS
 def rows_and_cells(text):
-    """{row y: (x, sites, step)} and {row y: [(x, width)]} of the routed DEF, in DEF units."""
+    """{row y: (x, sites, step)} and {row y: [(x, width, instance, cell)]} of the routed DEF, in DEF units."""
     rows = {int(y): (int(x), int(count), int(step)) for x, y, count, step in
             re.findall(r"^ROW \S+ \S+ (-?\d+) (-?\d+) \w+ DO (\d+) BY 1 STEP (\d+) 0 ;", text, re.M)}
     units, _, _ = def_tracks(text)

@@ -31,9 +31,15 @@ The sum cell, the TH23 gate, the buffer, tie and fill cells follow; `signoff/pen
 
 The committed LEF, Liberty and Verilog views are refreshed from `build/` with `make views`, which also rewrites the datasheets, and signoff compares them with a fresh build.
 
+## The block
+
+`block/` holds the duplicated dual-rail 4-bit adder with completion detection, whose copies and joins sit in separate row groups at least HR.COPY apart.
+`make block` places and routes it with OpenROAD through the project's own Tcl, merges the cells' GDS into `build/block/adder4.gds` and draws `doc/reports/adder4.png`, and signoff's `routed` check runs DRC and LVS on the result.
+The block's own notes beside its netlist give its floorplan, flow and results.
+
 ## Set-up on a fresh machine
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, KLayout, Magic, Netgen, ngspice with its shared library `libngspice`, Icarus Verilog (`iverilog`, `vvp`) and `signoff` on the PATH, and Python 3.11.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, KLayout, Magic, Netgen, ngspice with its shared library `libngspice`, Icarus Verilog (`iverilog`, `vvp`), OpenROAD, `tclsh` and `signoff` on the PATH, and Python 3.11.
 The first `make` puts the pinned Python packages of `requirements.txt` into `build/venv`.
 
 ```
