@@ -78,9 +78,9 @@ datasheets: | $(PYTHON)
 	$(PYTHON) char/datasheet.py --out doc/datasheets
 
 # BLOCK
-# OpenROAD runs the project's own Tcl on one thread. The flow and the merge
-# write each result under a temporary name first, so a failed step leaves
-# none behind.
+# OpenROAD runs the project's own Tcl on one thread. The results of an
+# earlier run are removed first, and the flow and the merge write each result
+# under a temporary name, so a failed step leaves none behind.
 BLOCK_FLOW := block/flow.tcl block/groups.tcl block/placement.tcl
 BLOCK_ROUTED := build/block/adder4.odb build/block/adder4.def build/block/adder4_routed.v build/block/adder4_summary.txt
 
@@ -88,6 +88,7 @@ block: build/block/adder4.gds doc/reports/adder4.png
 
 $(BLOCK_ROUTED) &: block/adder4.v block/adder4_groups.txt $(BLOCK_FLOW) $(RULES) $(wildcard lef/*.lef) lib/idle_spacer_tt_3p30V_25C.lib
 	@mkdir -p build/block
+	rm -f $(BLOCK_ROUTED) build/block/adder4.gds build/block/adder4_drc.rpt build/block/adder4_wire_length.csv
 	BLOCK_NETLIST=block/adder4.v BLOCK_GROUPS=block/adder4_groups.txt BLOCK_OUT=build/block \
 	  openroad -no_init -no_splash -threads 1 -exit block/flow.tcl > build/block/flow.log 2>&1 \
 	  || { grep -E '^(Error|\[ERROR)' build/block/flow.log; \
