@@ -44,9 +44,27 @@ The least distance is 2.380 um, between `reset_ab_t` (true) and `reset_ab_f` (fa
 | `zn_t` | 63.78 / 48.7 | 10.970 | 4.820 | 5.520 | 4.820 | 3.170 | 7.720 | 7.720 | 3.170 | 3.960 |
 | critical charge (fC) |  | 125.2 / 98.22 | 63.78 / 51.4 | never exposed / never exposed | 77.04 / 79.15 | 83.54 / 67.32 | 85.82 / 72.99 | 77.04 / 62.08 | 63.78 / 48.7 | 63.78 / 48.7 |
 
+## ids_cd2_1
+
+`ids_cd2_1` has a single output and no true and false halves, so HR.DRAIN does not apply. The table gives the distance between every two of its nodes, for a strike that reaches two of them at once. The closest pair is `CD` and `qn`, 0.210 um apart.
+
+| node | critical charge (fC) | a_or | b_n | b_or | CD | n1 | n2 | p1 | p2 | pa | pb | qn |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `a_n` | 88.17 / 65.52 | 1.310 | 2.850 | 0.410 | 7.275 | 3.665 | 2.015 | 2.975 | 4.625 | 0.450 | 2.060 | 4.215 |
+| `a_or` | 125.2 / 98.22 |  | 4.670 | 3.020 | 5.625 | 2.015 | 0.365 | 0.365 | 2.015 | 1.310 | 4.670 | 2.565 |
+| `b_n` | 85.82 / 65.52 |  |  | 1.310 | 10.635 | 7.025 | 5.375 | 6.335 | 7.985 | 3.810 | 0.450 | 7.575 |
+| `b_or` | 125.2 / 93.06 |  |  |  | 8.985 | 5.375 | 3.725 | 3.725 | 5.375 | 1.200 | 1.310 | 5.925 |
+| `CD` | 121.9 / 103.7 |  |  |  |  | 1.000 | 1.860 | 1.860 | 1.000 | 7.275 | 10.635 | 0.210 |
+| `n1` | 65.52 / 51.4 |  |  |  |  |  | 0.450 | 2.881 | 4.220 | 4.624 | 7.570 | 0.210 |
+| `n2` | 54.25 / 42.55 |  |  |  |  |  |  | 3.420 | 4.841 | 3.969 | 6.371 | 0.450 |
+| `p1` | 69.16 / 54.25 |  |  |  |  |  |  |  | 0.450 | 2.015 | 5.375 | 0.450 |
+| `p2` | 60.43 / 47.4 |  |  |  |  |  |  |  |  | 3.665 | 7.025 | 0.210 |
+| `pa` | 95.6 / 74.99 |  |  |  |  |  |  |  |  |  | 2.850 | 4.215 |
+| `pb` | 93.06 / 72.99 |  |  |  |  |  |  |  |  |  |  | 7.575 |
+
 ## Runs
 
 This page is written by `benches/spacing/report.py`.
 
-- Distances: `build/gds/CELL.gds` against `build/netlist/CELL.spice`, at 2f20208.
-- Critical charges: the `qcrit_*` bench of each cell in the sign-off of the CI run at 2f20208 on a clean clone, at tt and ss.
+- Distances: `build/gds/CELL.gds` against `build/netlist/CELL.spice`, at 0118ac8.
+- Critical charges: the `qcrit_*` bench of each cell in the sign-off run at 0118ac8 on this machine, at tt and ss.
