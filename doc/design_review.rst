@@ -25,7 +25,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - Signoff ``routed`` fails every row cell with devices that the block does not place.
      - high
      - The adder uses every row cell at each step.
-     - Not built yet (the adder). Signoff ``routed``.
+     - The step-3 adder (``block/adder4.v``) places every row cell with devices, and ``ids_tap_1`` at every row end and in every gap. Signoff ``routed`` judges it in every CI run. The step-5 adder is not built yet.
    * - R3
      - Critical-charge bisection struck p+-only nodes downwards and ended at its bound with no outcome.
      - high
@@ -45,7 +45,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - Pins at 0.24 + 0.48k lie between the kit's Metal2 tracks at 0.48k and each blocks two tracks.
      - medium
      - Signal pins are Metal1 strips centred on x = 0.48k (``doc/template.md``).
-     - ``tests/test_template.py`` checks every LEF pin of every cell against the tracks. Signoff ``routed`` once the block exists.
+     - ``tests/test_template.py`` checks every LEF pin of every cell against the tracks. The block's flow makes its tracks from the technology LEF's pitches and offsets, and ``tests/test_block.py`` checks the routed DEF's tracks against the technology LEF, every LEF pin against those Metal2 tracks (and a pin 0.24 um off a track, which it finds), and every placed cell's pins. The routed block has no detailed-routing violation.
    * - R7
      - A fill or tap cell without ThickGateOx leaves 0.42 um between its neighbours' ThickGateOx, under TGO.e.
      - medium
@@ -55,7 +55,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - A carry-in tied to data deadlocks the handshake at the first spacer.
      - medium
      - The carry-in is a dual-rail port that the environment cycles; tie cells drive only a version code.
-     - Not built yet (the adder and tie cells). A block test that no tie reaches a rail.
+     - ``tests/test_block.py`` finds no constant, no tie cell and no supply net on a signal pin of the adder's netlist, and finds each of them when one is planted in a copy. The tie cells are not built yet, and the ``completion`` and ``sag`` benches that show the handshake cycling are not built yet.
    * - R9
      - One fault entry cannot fail two checks, and one ``sequences`` bench reran every cell in each fault copy.
      - medium
@@ -90,7 +90,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - With the joins in rows that abut the copies, a join drain and a copy drain across a shared rail are 1.16 um apart. One strike that charges copy A's C(P0_F, CI_T) and join S0_T together flips both, and CD rises on a valid wrong word (from 109 fC on the join at ss in the review's stand-in decks).
      - high
      - The joins and the completion tree form a third row group, at least HR.COPY (10 um) of Activ from each copy, with tap or fill rows between. The block's hardening run checks HR.COPY between the three groups.
-     - Not built yet (the block, its placement script and HR.COPY in the hardening deck). The block's ``make hardening``, the fault ``join_beside_copy`` (HR.COPY), and the shared strike that ``upset_spice`` reports will cover it. Held open in ``signoff/pending``.
+     - The placement puts copy A, the joins with the completion tree, and copy B in three row groups with two rows of ``ids_tap_1`` between each two, and the two joins of each output with three taps between them. On the routed block's GDS, ``tests/test_block.py`` measures 15.66 um of Activ between groups and 2.88 um between the joins of a pair, cell against cell. HR.COPY in the hardening deck, the fault ``join_beside_copy`` and the shared strike of ``upset_spice`` are not built yet and are held open in ``signoff/pending``.
    * - R13
      - A 1,480-device stand-in of the duplicated adder takes 34.5 s to 41.8 s for 20 ns, so transistor-level strikes, sag over every word and completion over every operand pair came to 106 to 116 minutes on 2 cores.
      - high

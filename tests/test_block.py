@@ -337,6 +337,35 @@ def test_missing_list_fails(tmp_path):
         read_groups(tmp_path / "none.txt")
 
 
+# TIES
+# C(x, 1) never resets and C(x, 0) never sets, so no constant and no tie cell
+# may reach a rail or a C-element input.
+def tie_faults(text):
+    """Constants, tie cells and supply nets on signal pins of a structural netlist."""
+    faults = [f"constant {value}" for value in re.findall(r"\b\d*'[bdhBDH][0-9a-fA-FxXzZ_]+", text)]
+    faults += [f"assign {line.strip()}" for line in re.findall(r"^\s*assign\b.*$", text, re.M)]
+    faults += [f"tie cell {name}" for name in re.findall(r"^\s*(\w*tie\w*)\s+\w+\s*\(", text, re.M | re.I)]
+    for pin, net in re.findall(r"\.(\w+)\s*\(\s*(\w+)\s*\)", text):
+        if net in ("VDD", "VSS") and pin not in ("VDD", "VSS"):
+            faults.append(f"pin {pin} on {net}")
+    return faults
+
+
+def test_no_tie_reaches_a_rail():
+    assert tie_faults(NETLIST.read_text()) == []
+
+
+@pytest.mark.parametrize("old, new, found", [
+    (".B_T(CI_T)", ".B_T(1'b1)", "constant 1'b1"),
+    (".A(a_s0_t)", ".A(VDD)", "pin A on VDD"),
+    ("ids_c2s_1 join_s0_t", "ids_tiehi_1 tie_s0 (.L_HI(x)); ids_c2s_1 join_s0_t", "tie cell ids_tiehi_1"),
+])
+def test_tied_rail_is_found(old, new, found):
+    text = NETLIST.read_text()
+    assert old in text
+    assert found in tie_faults(text.replace(old, new, 1))
+
+
 # DISTANCES ON THE ROUTED BLOCK
 def activ_by_instance(layout):
     """{instance name: its Activ in the top cell, in dbu} of a merged block GDS."""

@@ -43,7 +43,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, KLayout, Magic, 
 The first `make` puts the pinned Python packages of `requirements.txt` into `build/venv`.
 
 ```
-make          # builds the library: netlists, GDS and LEF under build/
+make          # builds the library and its block: netlists, GDS, LEF, Liberty and the routed adder under build/
 make test     # runs the tests and the hardening deck
 ```
 
