@@ -103,9 +103,10 @@ doc/reports/adder4.png: build/block/adder4.gds block/picture.py | $(PYTHON)
 
 # HARDENING RULES
 # The GDS files are not prerequisites here: a missing one must fail the run,
-# and a damaged copy must be checked as it is.
+# and a damaged copy must be checked as it is. The routed block is judged with
+# its group list.
 hardening:
-	$(PYTHON) rules/hardening.py $(GDS)
+	$(PYTHON) rules/hardening.py $(GDS) --block build/block/adder4.gds --groups block/adder4_groups.txt
 
 test: all
 	$(PYTHON) -m pytest -q tests

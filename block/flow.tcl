@@ -145,8 +145,6 @@ foreach name $names {
 filler_placement $tap
 check_placement -verbose
 check_rows_full
-lassign [check_distances $groups $overhang $copy_spacing $drain_spacing] least_group least_pair
-puts [format "least Activ distance between groups %.2f um, between the joins of a pair %.2f um" $least_group $least_pair]
 
 # POWER
 step "power grid"
@@ -216,8 +214,6 @@ puts $summary "spacer_rows = $spacers"
 puts $summary [format "logic_area_um2 = %.1f" $logic_area]
 puts $summary [format "utilisation = %.3f" [expr {$logic_area / ($core_width * $core_height)}]]
 puts $summary [format "wire_length_um = %.1f" $length]
-puts $summary [format "least_group_distance_um = %.2f" $least_group]
-puts $summary [format "least_pair_distance_um = %.2f" $least_pair]
 puts $summary "router_violations = $violations"
 puts $summary [format "openroad_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 close $summary

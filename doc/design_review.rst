@@ -85,12 +85,12 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - At step 5 the carry rails C1_T and C1_F come from two separate ``ids_th23_1`` cells, which the placer may abut with their drains about 1.2 um apart. The hardening deck takes a half's side from the output label inside its own ring pair, so it sees no pair between two cells and passes.
      - medium
      - The block's hardening run takes a list of rail pairs by instance and applies HR.DRAIN between cells, and the placement keeps the two cells at least HR.DRAIN apart.
-     - Still open. The deck checks halves inside one cell only, and ``ids_th23_1`` and the step-5 adder are not built yet. Held open under their pending rows.
+     - The deck now reads the block's group and pair list and applies HR.DRAIN between the drains of the two cells of each pair. ``tests/test_hardening.py`` runs two cells of a pair at exactly 2.00 um (no marker) and at 1.99 um (two markers), with the true cell on either side. On the step-3 adder the joins of each pair are 4.170 um apart drain to drain (``doc/reports/hardening.md``). ``ids_th23_1`` and the step-5 adder are not built yet and stay under their pending rows.
    * - R12
      - With the joins in rows that abut the copies, a join drain and a copy drain across a shared rail are 1.16 um apart. One strike that charges copy A's C(P0_F, CI_T) and join S0_T together flips both, and CD rises on a valid wrong word (from 109 fC on the join at ss in the review's stand-in decks).
      - high
      - The joins and the completion tree form a third row group, at least HR.COPY (10 um) of Activ from each copy, with tap or fill rows between. The block's hardening run checks HR.COPY between the three groups.
-     - The placement puts copy A, the joins with the completion tree, and copy B in three row groups with two rows of ``ids_tap_1`` between each two, and the two joins of each output with three taps between them. On the routed block's GDS, ``tests/test_block.py`` measures 15.66 um of Activ between groups and 2.88 um between the joins of a pair, cell against cell. HR.COPY in the hardening deck, the fault ``join_beside_copy`` and the shared strike of ``upset_spice`` are not built yet and are held open in ``signoff/pending``.
+     - The placement puts copy A, the joins with the completion tree, and copy B in three row groups with two rows of ``ids_tap_1`` between each two, and the two joins of each output with three taps between them. ``make hardening`` applies HR.COPY between the Activ of every two groups of the routed block and measures 15.660 um (``doc/reports/hardening.md``), and ``tests/test_hardening.py`` runs two groups at exactly 10.00 um (no marker) and at 9.99 um (one marker). The fault ``join_beside_copy`` moves one join into copy A's top row and must fail ``make hardening`` with HR.COPY. The shared strike of ``upset_spice`` is not built yet and is held open in ``signoff/pending``.
    * - R13
      - A 1,480-device stand-in of the duplicated adder takes 34.5 s to 41.8 s for 20 ns, so transistor-level strikes, sag over every word and completion over every operand pair came to 106 to 116 minutes on 2 cores.
      - high

@@ -425,9 +425,6 @@ def test_routed_block_keeps_group_and_pair_distances(routed_layout):
     faults, least_group, least_pair = distance_faults(activ_by_instance(routed_layout), groups, routed_layout.dbu)
     assert faults == []
     assert least_group >= COPY and least_pair >= DRAIN
-    summary = dict(line.split(" = ") for line in built("adder4_summary.txt").read_text().splitlines() if " = " in line)
-    assert float(summary["least_group_distance_um"]) == pytest.approx(least_group, abs=0.005)
-    assert float(summary["least_pair_distance_um"]) == pytest.approx(least_pair, abs=0.005)
 
 
 def hand_placed(folder, group_gap, pair_gap):

@@ -92,4 +92,77 @@ def test_target_fails_on_a_marker(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 1
     assert "ptap_gap: 1 HR.RING.n" in run.stdout
-    assert "| `ptap_gap` | 1 | 0 | 0 | 0 | 0 |" in (tmp_path / "summary.md").read_text()
+    assert "| `ptap_gap` | 1 | 0 | 0 | 0 | 0 | 0 |" in (tmp_path / "summary.md").read_text()
+
+
+# BLOCKS
+@pytest.fixture(scope="module")
+def block_results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hardening_blocks")
+    expected = hardening_cases.write_blocks(folder)
+    with ThreadPoolExecutor(os.cpu_count()) as pool:
+        runs = {name: pool.submit(run_deck, folder / f"{name}.gds", folder / f"{name}.lyrdb", hardening.TABLE,
+                                  folder / "groups.txt") for name in expected}
+        return folder, {name: (expected[name], *run.result()) for name, run in runs.items()}
+
+
+@pytest.mark.parametrize("name", list(hardening_cases.BLOCK_CASES))
+def test_block_case_markers(block_results, name):
+    _, results = block_results
+    expected, counts, _, _ = results[name]
+    assert counts == {rule: expected.get(rule, 0) for rule in CATEGORIES}
+
+
+def test_block_least_distances(block_results):
+    folder, results = block_results
+    found = hardening.least_distances(results["pair_1p99_true_right"][3], folder / "groups.txt")
+    assert found == {("HR.DRAIN", "join_t", "join_f"): (1.99, 6.0), ("HR.COPY", "copy_a", "joins"): (10.0, 30.0),
+                     ("HR.COPY", "copy_a", "copy_b"): (None, 30.0), ("HR.COPY", "joins", "copy_b"): (16.56, 30.0)}
+
+
+def test_block_missing_least_distance_fails(block_results):
+    folder, results = block_results
+    printed = results["groups_10p00"][3].replace("least HR.COPY joins copy_b", "least HR.COPY joins other")
+    with pytest.raises(HardeningError, match="no least distance for HR.COPY joins copy_b"):
+        hardening.least_distances(printed, folder / "groups.txt")
+
+
+def test_block_garbled_least_distance_fails(block_results):
+    folder, results = block_results
+    printed = results["groups_10p00"][3].replace("10.000 30.0", "ten 30.0")
+    with pytest.raises(HardeningError, match="printed 'ten'"):
+        hardening.least_distances(printed, folder / "groups.txt")
+
+
+def test_pair_of_a_missing_instance_fails(block_results, tmp_path):
+    folder, _ = block_results
+    groups = tmp_path / "groups.txt"
+    groups.write_text(hardening_cases.GROUP_LIST.replace("row joins join_t join_f", "row joins join_t join_x")
+                      .replace("pair join_t join_f", "pair join_t join_x"))
+    with pytest.raises(HardeningError, match="join_x not in the GDS"):
+        run_deck(folder / "pair_2p00_true_left.gds", tmp_path / "x.lyrdb", hardening.TABLE, groups)
+
+
+@pytest.mark.parametrize("text", ["row joins join_t join_f\npair join_t join_f\n", "row copy_a a_cell\npair join_t\n",
+                                  "rows copy_a a_cell\n", "row copy_a a-cell\n"])
+def test_garbled_group_list_fails(block_results, tmp_path, text):
+    folder, _ = block_results
+    groups = tmp_path / "groups.txt"
+    groups.write_text(text)
+    with pytest.raises(HardeningError):
+        run_deck(folder / "pair_2p00_true_left.gds", tmp_path / "x.lyrdb", hardening.TABLE, groups)
+
+
+def test_block_target_reports_markers_and_distances(block_results, tmp_path):
+    folder, _ = block_results
+    run = subprocess.run([sys.executable, str(ROOT / "rules/hardening.py"), str(ROOT / "build/gds/ids_inv_1.gds"),
+                          "--block", str(folder / "groups_9p99.gds"), "--groups", str(folder / "groups.txt"),
+                          "--out", str(tmp_path), "--summary", str(tmp_path / "summary.md")],
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "groups_9p99: 1 HR.COPY" in run.stdout
+    assert "groups_9p99/column: no marker" in run.stdout
+    text = (tmp_path / "summary.md").read_text()
+    assert "| `groups_9p99` | 0 | 0 | 0 | 0 | 0 | 1 |" in text
+    assert "| HR.COPY | `copy_a` and `joins` | 9.990 |" in text
+    assert "| HR.COPY | `copy_a` and `copy_b` | more than 30 |" in text

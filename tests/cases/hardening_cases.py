@@ -98,6 +98,22 @@ def unlabelled_half(name):
     return place(name, [(0, half("T")), (drain_gap(2.0), half(None))])
 
 
+def bridged_half(name):
+    """Two abutted inverter columns whose ntap rings share one hole, the
+    labels in the first only. The shared hole comes after both ptap holes and
+    makes one half of the three."""
+    width = RULES["template.site_width"] * ids_inv_1.SITES
+    wall = RULES["hardening.ring_width"]
+    layout, top = place(name, [(0, half("T")), (width, half(None))])
+    activ = top.shapes(layer(layout, "Activ"))
+    walls = db.Box(round((width - wall) * NM), round((RULES["template.ntap_ring_bottom"] + wall) * NM),
+                   round((width + wall) * NM), round((RULES["template.height"] - wall / 2) * NM))
+    kept = db.Region(activ) - db.Region(walls)
+    activ.clear()
+    activ.insert(kept)
+    return layout, top
+
+
 # Each case: its builder and the markers by rule that the deck must report.
 # A drain pair at 1.99 um is found twice, once between the NMOS and once
 # between the PMOS drains.
@@ -113,7 +129,74 @@ CASES = {
     "ptap_uncontacted": (uncontacted, {"HR.RING.n": 1}),
     "gate_touches_ring": (gate_on_ring, {"HR.RING.n": 1}),
     "half_without_label": (unlabelled_half, {"HR.DRAIN.half": 1}),
+    "half_bridged_by_a_hole": (bridged_half, {}),
 }
+
+
+# BLOCKS
+# A copy A cell, the two joins of one rail pair and a copy B cell, each an
+# inverter column named by GDS property 1 as a placed block's cells are.
+INSTANCE_NAME = 1
+GROUP_LIST = """row copy_a a_cell
+row joins join_t join_f
+row copy_b b_cell
+pair join_t join_f
+"""
+
+
+def activ_box(cell):
+    return region(cell, "Activ").bbox()
+
+
+def block(name, pair_distance, true_left, group_distance):
+    """The four cells with their nearest pair drains `pair_distance` apart and
+    the Activ of copy A and the joins `group_distance` apart, in um. Copy B
+    stands far above."""
+    column = half(None)
+    box = activ_box(column)
+    height = (box.top - box.bottom) / NM
+    joins_y = round(height + group_distance, 3)
+    pair_x = drain_gap(pair_distance)
+    places = {"a_cell": (0, 0), "join_t": (0, joins_y), "join_f": (pair_x, joins_y),
+              "b_cell": (0, round(joins_y + 3 * height, 3))}
+    if not true_left:
+        places["join_t"], places["join_f"] = places["join_f"], places["join_t"]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    child = layout.create_cell("column")
+    child.copy_tree(column.top)
+    for instance, (x, y) in places.items():
+        placed = top.insert(db.CellInstArray(child.cell_index(), db.Trans(round(x * NM), round(y * NM))))
+        placed.set_property(INSTANCE_NAME, instance)
+    return layout, top
+
+
+# Each block case: its builder and the markers by rule. A pair at 1.99 um is
+# found between the NMOS and between the PMOS drains. Groups at 9.99 um are
+# found between copy A and the join straight above it, because the other
+# join lies further off on the diagonal.
+BLOCK_CASES = {
+    "pair_2p00_true_left": (lambda name: block(name, 2.00, True, 10.0), {}),
+    "pair_1p99_true_left": (lambda name: block(name, 1.99, True, 10.0), {"HR.DRAIN": 2}),
+    "pair_2p00_true_right": (lambda name: block(name, 2.00, False, 10.0), {}),
+    "pair_1p99_true_right": (lambda name: block(name, 1.99, False, 10.0), {"HR.DRAIN": 2}),
+    "groups_10p00": (lambda name: block(name, 2.00, True, 10.0), {}),
+    "groups_9p99": (lambda name: block(name, 2.00, True, 9.99), {"HR.COPY": 1}),
+}
+
+
+def write_blocks(folder):
+    """Write every block case as folder/NAME.gds with the group list
+    folder/groups.txt, and return {name: expected markers}."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "groups.txt").write_text(GROUP_LIST)
+    expected = {}
+    for name, (builder, markers) in BLOCK_CASES.items():
+        layout, top = builder(name)
+        layout.write(str(Path(folder) / f"{name}.gds"))
+        expected[name] = markers
+    return expected
 
 
 def write(folder):

@@ -47,7 +47,7 @@ The distances come from the rule table and the template:
 `filler_placement` then fills every gap with `ids_tap_1`, because a bare site leaves no ThickGateOx between its neighbours and breaks TGO.e.
 Taps are two sites wide, so the cells and gaps of every row must take an even number of sites.
 The rows are laid out so that they do (each copy row holds two `ids_fac_1`, and each join row pairs one odd-width `ids_cd2_1` or `ids_c2_1` with another), and the flow stops with the row's first instance named if a change breaks this.
-The flow then measures both distances on the placed cells and stops if either rule is broken.
+The flow places by these numbers and does not measure the result. `make hardening` measures both distances on the routed block's GDS and fails on any marker, and `tests/test_block.py` measures them again between the Activ of the listed instances.
 
 ## Flow
 
@@ -82,10 +82,9 @@ From `make block` and `signoff run signoff/idle_spacer.toml --only routed` on an
 | OpenROAD run time | 21 s |
 | signoff `routed` | every row cell used as drawn, KLayout DRC no violation, LVS 1,398 devices match, 26 s |
 
-`tests/test_block.py` measures both distances again on the merged GDS, between the Activ of the listed instances, and checks the tracks, the pins, the rows and the lists.
+`make hardening` measures the least distances on the routed block's GDS (`doc/reports/hardening.md`), and `tests/test_block.py` measures them again between the Activ of the listed instances and checks the tracks, the pins, the rows and the lists.
 
 ## Limits
 
-- The flow and the tests measure HR.COPY and HR.DRAIN on the Activ of whole cells, ring walls included, which is never less than the distance between drains. The hardening deck does not run on the block yet, so the fault that places a join beside copy A is still pending.
 - The routed block has no density fill and is not checked for density or antennas.
 - Every instance connects `VDD` and `VSS`, which the library's Verilog models lack, so a logic simulation of `adder4.v` needs models with supply ports.
