@@ -12,7 +12,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists gds lef extracted lib verilog views datasheets block hardening test signoff clean
+.PHONY: all netlists gds lef extracted lib verilog views datasheets block density hardening test signoff clean
 
 all: $(PYTHON) netlists gds lef lib verilog block
 
@@ -101,13 +101,35 @@ build/block/adder4.gds: build/block/adder4.def block/write_gds.py $(GDS) | $(PYT
 doc/reports/adder4.png: build/block/adder4.gds block/picture.py | $(PYTHON)
 	$(PYTHON) block/picture.py $< $@ --scratch build/block/adder4.png.part
 
+# DENSITY
+# The kit's runner exits 1 on a marker and on a crash alike, so its status is
+# kept in a file and the report script judges it against the database. The
+# deck's log is appended to, so every run starts from an empty folder.
+KIT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
+DENSITY_RUN := build/density/adder4_adder4_density.lyrdb build/density/adder4_adder4_density.log \
+  build/density/run_drc.log build/density/run_drc.status
+
+$(DENSITY_RUN) &: build/block/adder4.gds $(KIT_DRC)/run_drc.py $(KIT_DRC)/rule_decks/density.drc | $(PYTHON)
+	rm -rf build/density && mkdir -p build/density
+	$(PYTHON) $(KIT_DRC)/run_drc.py --path=build/block/adder4.gds --topcell=adder4 --density_only \
+	  --density_thr=1 --run_dir=build/density > build/density/run_drc.log 2>&1; \
+	  echo $$? > build/density/run_drc.status
+
+density: $(DENSITY_RUN)
+	$(PYTHON) rules/density_report.py --deck $(KIT_DRC)/rule_decks/density.drc \
+	  --database build/density/adder4_adder4_density.lyrdb --log build/density/adder4_adder4_density.log \
+	  --runner-log build/density/run_drc.log --runner-status $$(cat build/density/run_drc.status) \
+	  --summary doc/reports/density.md
+
 # HARDENING RULES
 # The GDS files are not prerequisites here: a missing one must fail the run,
 # and a damaged copy must be checked as it is.
 hardening:
 	$(PYTHON) rules/hardening.py $(GDS)
 
-test: all
+# The density test reads the deck's run on the block, which is built here
+# without its verdict, so a failing density rule stops only make density.
+test: all $(DENSITY_RUN)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) hardening
 

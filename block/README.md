@@ -87,5 +87,6 @@ From `make block` and `signoff run signoff/idle_spacer.toml --only routed` on an
 ## Limits
 
 - The flow and the tests measure HR.COPY and HR.DRAIN on the Activ of whole cells, ring walls included, which is never less than the distance between drains. The hardening deck does not run on the block yet, so the fault that places a join beside copy A is still pending.
-- The routed block has no density fill and is not checked for density or antennas.
+- The routed block has no density fill and is not checked for antennas. `make density` runs the kit's density deck on it and writes `doc/reports/density.md`.
+  The block meets none of the global minimum densities of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and the rules measured in windows place none in a block smaller than a window, so they are reported as not evaluated.
 - Every instance connects `VDD` and `VSS`, which the library's Verilog models lack, so a logic simulation of `adder4.v` needs models with supply ports.
