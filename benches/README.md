@@ -9,6 +9,7 @@ Each bench runs ngspice or Icarus on the extracted netlists or models and prints
 | the two C-elements side by side | `c_elements/` | writes `doc/reports/c_elements.md` |
 | lowest switching supply of the C-elements | `supply/` | writes `doc/reports/c_element_supply.md` |
 | `sequences_CELL`, every spacer-data-spacer sequence against the Verilog model | `sequences/` | `sequences_xor2` runs in the sign-off |
-| `completion`, `sag`, `upset`, `upset_spice` | | not written yet |
+| `upset`, one flipped state node of the adder at the logic level | `upset/` | written; signoff 1.6c runs a command bench only for a cell, so its rows wait in `signoff/pending` |
+| `completion`, `sag`, `upset_spice` | | not written yet |
 
 `signoff/pending` lists each bench that the specification names and that does not pass yet.

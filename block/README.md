@@ -88,4 +88,4 @@ From `make block` and `signoff run signoff/idle_spacer.toml --only routed` on an
 
 - The routed block has no density fill and is not checked for antennas. `make density` runs the kit's density deck on it and writes `doc/reports/density.md`.
   The block meets none of the global minimum densities of Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and the rules measured in windows place none in a block smaller than a window, so they are reported as not evaluated.
-- Every instance connects `VDD` and `VSS`, which the library's Verilog models lack, so a logic simulation of `adder4.v` needs models with supply ports.
+- Every instance connects `VDD` and `VSS`, which the library's Verilog models lack, so a logic simulation runs on a copy of `adder4.v` without those connections, as the `upset` bench does.

@@ -1,0 +1,108 @@
+# Upset bench
+
+The `upset` bench asks what the adder's logic does with one flipped state node.
+It runs the block's structural netlist on the library's Verilog models in Icarus, with an environment that plays the four-phase handshake, flips one node at a time, and judges the word that the receiver takes.
+The same flips are run on a control netlist without the second copy, which must give wrong words, so the chosen states are shown to reach the hazard of design review case S1.
+
+## Netlists
+
+`upset.py` reads `block/adder4.v`, the group list `block/adder4_groups.txt` and the model `verilog/CELL.v` of every cell, and writes two copies for simulation in its run folder.
+
+- The adder copy drops the `VDD` and `VSS` connections, which the models lack.
+- Every input of a struck cell is given a net of its own, driven from the original net by an `assign`. Icarus merges a cell's port with the net outside, so a force on the port would reach every cell on that net, and the private net keeps it inside the struck cell.
+- The control copy is made the same way after every join of the rail pairs takes copy A's rail on both inputs.
+
+The struck nodes are every state primitive (C-element or TH23 UDP) in the cells of the `copy_a` and `joins` groups.
+
+| kind | cells | nodes |
+|---|---|---|
+| DIMS minterms of copy A (propagate and sum) | 8 `ids_xor2_1` | 32 |
+| carry rails of copy A | 4 `ids_fac_1` | 8 |
+| joins | 10 `ids_c2s_1` | 10 |
+| completion detectors | 3 `ids_cd2_1` | 3 |
+| completion C-elements | 2 `ids_c2_1` | 2 |
+
+## Handshake
+
+Each run starts from all inputs at spacer, with CD low and every struck node at 0.
+
+1. The pairs arrive 1 ns apart in the order CI, A0, B0, A1, B1, A2, B2, A3, B3, with one pair held back.
+2. The node is flipped by forcing one input of its primitive for 0.1 ns: a low input high to set a node at 0, or the high input low to reset a node at 1. The bench checks that the node changed and that no other primitive of the same cell did.
+3. If CD rises within 20 ns, the word is taken 1 ns after CD and the held pair is then delivered. Otherwise the held pair is delivered after 20 ns, and the word is taken 1 ns after CD, or the run is a stall if CD does not rise within 20 ns of the last rail.
+4. 1 ns later the inputs return to spacer, and CD must fall within 20 ns.
+
+The `specify` delays are ignored, so every cell switches in zero time and the environment's waits set the timing.
+The outcome of a flip is decided by the logic alone, and the last rail is held back until the word has been taken, so the result does not depend on cell delays.
+A watchdog on simulated time stops Icarus after 100 ns a run.
+
+## Choice of states
+
+The word list holds 17 words (A, B, CI), fixed in `upset.py`.
+The longest run of ones in the carries (CI, C0, C1, C2, C3) takes every value from 0 to 5, every operand, sum and carry bit takes both values, and (0, 0, 0) and (12, 4, 0) give the case S1.
+Each word is played nine times, once with each pair held back, which gives 153 held states.
+Every node rises monotonically while the pairs arrive, so the held state depends only on which pair is held back and not on the order of the others.
+
+A clean run of every held state comes first.
+It records every output rail, CD, and the level and inputs of every struck node, and checks that the word then completes to the true sum and that CD falls at spacer.
+A held state is used when exactly one output bit is still spacer, so every other output is valid.
+In it, every node with exactly one input high is flipped, because such a node waits for one input rail and holds its level on its keeper, and a strike then leaves it flipped.
+The rail that it waits for need not come in this word. In case S1, C(P0_F, CI_T) waits for CI_T while CI arrives as F.
+
+- A held state with two pending bits is not used. With A0 = 1 and B0 = 0 and CI held back, S1 waits for CI as well as S0, so a flip cannot raise CD before CI arrives (design review R14).
+- The joins are never flipped. Both copies see the same inputs and switch in zero time, so a join's inputs always agree and it never waits for one of them.
+- A carry rail is flipped only in a bit whose three inputs are all valid and split two to one. A carry that still waits for an input always leaves its own sum bit and the next one pending.
+
+The word list gives 1,781 flips on each netlist.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| `wrong_words` | taken words with every bit valid that differ from the true sum, on the adder |
+| `struck_nodes` | nodes flipped in at least one held state |
+| `flagged_words` | taken words with a spacer or illegal bit |
+| `stalls` | runs with no CD within 20 ns of the last rail, or whose CD does not fall within 20 ns of the spacer after a correct word |
+| `masked` | taken words equal to the true sum |
+| `control_wrong_words` | `wrong_words` of the same flips on the control |
+| `runs` | flips on the adder, each also run on the control |
+| `seconds` | the time taken |
+
+`wrong_words`, `flagged_words`, `stalls` and `masked` add up to `runs`.
+The run folder holds `adder_flips.txt` and `control_flips.txt` (each flip with its node, word, held pair, verdict and taken rails) and `nodes.txt` (the held states of each node, and the nodes of each kind).
+
+The bench stops with a message that names the word or the node, and prints no figure, when the netlist lacks an instance of the group list or a model lacks its primitives, when a word is not (A, B, CI) with A and B from 0 to 15 and CI 0 or 1, when the model gives x or z, a wrong sum or no completion without a strike, when a strike changes more than its node, or when `iverilog` or `vvp` fails, prints a line that the bench cannot read, or reaches the watchdog.
+
+## Results
+
+From a run by hand on the step-3 adder, in about 1.2 s.
+
+| figure | adder | control |
+|---|---|---|
+| wrong words | 0 | 162 |
+| flagged words | 195 | 1,394 |
+| stalls | 0 | 0 |
+| masked | 1,586 | 225 |
+| struck nodes | 45 of 55 | |
+
+Every flip in copy A is masked on the adder, because the join of the flipped rail holds until copy B agrees.
+The flagged words come from the completion tree, whose flip raises CD while a bit is still spacer.
+A flip of `cd_low`, `cd_s23` or `cd_s3co` is masked when the other branch of the tree still waits for the same bit.
+With `tests/faults/adder_second_copy_removed.patch` applied, the adder gives the control's figures, 162 wrong words.
+
+## Running
+
+```
+build/venv/bin/python benches/upset/upset.py
+```
+
+The run folder is `$SIGNOFF_DIR`, or `build/upset/` by hand, and `--netlist` and `--groups` take another netlist or group list.
+
+```toml
+[[bench]]
+name = "upset"
+command = "build/venv/bin/python benches/upset/upset.py"
+no_corners = "a logic-level simulation in Icarus, which no process corner changes"
+```
+
+signoff 1.6c runs a command bench of a cell library only for a cell given by `cell`, at every corner, and only if the command reads that cell's extracted netlist.
+This bench measures the block and no cell, so its three spec rows and the fault `adder_second_copy_removed` stay in `signoff/pending`.
