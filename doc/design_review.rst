@@ -75,7 +75,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - In the adder, S0's minterm C(P0_F, CI_T) holds 0 while the carry-in is still spacer and every other output is valid. One strike flips it, S0_T rises, CD rises, and the user takes S0 = 1 before the carry-in arrives as 0.
      - high
      - The adder is built as two copies of the dual-rail datapath, and each output rail is joined through an ``ids_c2s_1``, so a flip in one copy waits for the other copy to agree. The joins and the completion tree form a third row group, HR.COPY (10 um) from each copy. The receiver takes only words in which every bit holds exactly one rail high.
-     - Not built yet (the adder). The ``upset`` bench flips every state node of copy A, the joins and the completion tree while it waits for its last input, and must give no completed wrong word (``upset_wrong``), while the control netlist without the second copy must give one (``upset_control_caught``). The fault ``adder_second_copy_removed`` must fail ``upset_wrong``. All three are held open in ``signoff/pending``.
+     - The ``upset`` bench (``benches/upset/``) flips 45 state nodes of copy A and the completion tree in 1,781 held states and gives no wrong word on the adder (``upset_wrong``) and 162 on the control netlist without the second copy (``upset_control_caught``). ``tests/test_upset.py`` plays this case itself, a wrong word on the control and a masked one on the adder. With the fault ``adder_second_copy_removed`` planted by hand the adder gives 162 wrong words. signoff 1.6c runs a command bench of a cell library only for a cell, so the rows and the fault are held open in ``signoff/pending``.
    * - S2
      - The ``sequences`` and ``completion`` benches compared outputs only when all inputs were data or all were spacer, so a C-element that loses its 1 when one input returns to spacer (acting as an AND) passed both, and CD could fall while a sum bit still held data.
      - high
@@ -100,4 +100,4 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - Struck at 3 ns with the carry-in delivered at 5 ns, the carry-in arrived before the word was taken, so the bit read 11 and was only flagged. The control without the second copy then gave no wrong word, and the fault would go uncaught. The stall limit was given three ways.
      - medium
      - Each node is flipped only in states where every other output is already valid. The last rail is held back until the word has been taken at CD + 1 ns, or for 20 ns if CD does not rise. A stall is no CD within 20 ns of the last rail. The control must give at least one wrong word.
-     - Not built yet (the ``upset`` bench). The spec rows ``upset_control_caught`` and ``upset_wrong`` and the fault ``adder_second_copy_removed``, held open in ``signoff/pending``.
+     - The ``upset`` bench holds the last rail back until CD + 1 ns or for 20 ns, counts a stall at 20 ns after the last rail, and flips a node only in held states with one pending bit. ``tests/test_upset.py`` checks that C(P0_T, CI_F) with A0 = 1, B0 = 0 and CI held back is not flipped, because S1 waits as well, and that the control gives wrong words. The spec rows and the fault ``adder_second_copy_removed`` are held open in ``signoff/pending`` until signoff can run a command bench without a cell.
