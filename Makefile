@@ -82,9 +82,10 @@ datasheets: | $(PYTHON)
 # earlier run are removed first, and the flow and the merge write each result
 # under a temporary name, so a failed step leaves none behind.
 BLOCK_FLOW := block/flow.tcl block/groups.tcl block/placement.tcl
-BLOCK_ROUTED := build/block/adder4.odb build/block/adder4.def build/block/adder4_routed.v build/block/adder4_summary.txt
+BLOCK_ROUTED := build/block/adder4.odb build/block/adder4.def build/block/adder4_routed.v build/block/adder4.lef \
+  build/block/adder4_summary.txt
 
-block: build/block/adder4.gds doc/reports/adder4.png
+block: build/block/adder4.gds doc/reports/adder4.png build/extracted/adder4.spice
 
 $(BLOCK_ROUTED) &: block/adder4.v block/adder4_groups.txt $(BLOCK_FLOW) $(RULES) $(wildcard lef/*.lef) lib/idle_spacer_tt_3p30V_25C.lib
 	@mkdir -p build/block
@@ -94,6 +95,14 @@ $(BLOCK_ROUTED) &: block/adder4.v block/adder4_groups.txt $(BLOCK_FLOW) $(RULES)
 	  || { grep -E '^(Error|\[ERROR)' build/block/flow.log; \
 	       echo "make block: the flow stopped in step '$$(sed -n 's/^== \(.*\) (.*/\1/p' build/block/flow.log | tail -1)', see build/block/flow.log"; exit 1; }
 	@cat build/block/adder4_summary.txt
+
+# The block's LVS reference, from the same netlist as the flow.
+build/netlist/adder4.spice: block/adder4.v block/write_spice.py $(NETLISTS) | $(PYTHON)
+	$(PYTHON) block/write_spice.py $< $@
+
+# The benches simulate the block as signoff extracts it.
+build/extracted/adder4.spice: build/block/adder4.gds build/block/adder4.lef build/netlist/adder4.spice
+	signoff extract signoff/idle_spacer.toml adder4
 
 build/block/adder4.gds: build/block/adder4.def block/write_gds.py $(GDS) | $(PYTHON)
 	$(PYTHON) block/write_gds.py $< $@

@@ -200,9 +200,10 @@ foreach instance [$block getInsts] {
     set logic_area [expr {$logic_area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
   }
 }
-set written [list $out/$top.odb $out/$top.def $out/${top}_routed.v $out/${top}_summary.txt]
+set written [list $out/$top.odb $out/$top.def $out/${top}_routed.v $out/$top.lef $out/${top}_summary.txt]
 write_db $out/$top.odb.part
 write_def $out/$top.def.part
+write_abstract_lef -bloat_occupied_layers $out/$top.lef.part
 write_verilog -include_pwr_gnd $out/${top}_routed.v.part
 set summary [open $out/${top}_summary.txt.part w]
 puts $summary "# Written by block/flow.tcl"

@@ -70,17 +70,17 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - A supply sag to 1.5 V slows the logic only 2.6 times, and a count of operations cannot tell a stall from steady completion.
      - low-medium
      - VDD falls to 0.6 V and back, and the bench reports the lowest completing VDD, the longest gap, wrong results and operations after recovery.
-     - Not built yet (the ``sag`` bench).
+     - Not built yet (the ``sag`` bench). At about 0.1 s a time step on the extracted adder, a 2 us stall at 0.6 V takes thousands of steps, so the bench must be costed before it joins CI. Held open in ``signoff/pending``.
    * - S1
      - In the adder, S0's minterm C(P0_F, CI_T) holds 0 while the carry-in is still spacer and every other output is valid. One strike flips it, S0_T rises, CD rises, and the user takes S0 = 1 before the carry-in arrives as 0.
      - high
      - The adder is built as two copies of the dual-rail datapath, and each output rail is joined through an ``ids_c2s_1``, so a flip in one copy waits for the other copy to agree. The joins and the completion tree form a third row group, HR.COPY (10 um) from each copy. The receiver takes only words in which every bit holds exactly one rail high.
-     - The ``upset`` bench (``benches/upset/``) flips 45 state nodes of copy A and the completion tree in 1,781 held states and gives no wrong word on the adder (``upset_wrong``) and 162 on the control netlist without the second copy (``upset_control_caught``). ``tests/test_upset.py`` plays this case itself, a wrong word on the control and a masked one on the adder. With the fault ``adder_second_copy_removed`` planted by hand the adder gives 162 wrong words. signoff 1.6c runs a command bench of a cell library only for a cell, so the rows and the fault are held open in ``signoff/pending``.
+     - The ``upset`` bench (``benches/upset/``) flips 45 state nodes of copy A and the completion tree in 1,781 held states and gives no wrong word on the adder (``upset_wrong``) and 162 on the control netlist without the second copy (``upset_control_caught``). ``tests/test_upset.py`` plays this case itself, a wrong word on the control and a masked one on the adder. With the fault ``adder_second_copy_removed`` planted by hand the adder gives 162 wrong words. The bench runs in the sign-off for the block ``adder4``, which the configuration lists as a block cell, and checks that every struck node of the models is a net of the block's extracted netlist. ``signoff sim`` gave the same figures at tt and ss on the working tree of the commit that added the bench entry.
    * - S2
      - The ``sequences`` and ``completion`` benches compared outputs only when all inputs were data or all were spacer, so a C-element that loses its 1 when one input returns to spacer (acting as an AND) passed both, and CD could fall while a sum bit still held data.
      - high
      - The ``sequences`` benches compare the outputs with the Verilog model after every single input change. The ``completion`` bench also times CD falling against the last output reaching spacer (``cd_fall_margin``).
-     - ``benches/sequences/`` compares both outputs after every change. ``tests/test_sequences.py`` finds mismatches on a stand-in whose minterms are AND gates, and none on the C-element stand-in or on the extracted ``ids_xor2_1``, and ``sequences_xor2`` runs in the sign-off at tt and ss. The ``completion`` bench is not built yet and stays open under its pending rows.
+     - ``benches/sequences/`` compares both outputs after every change. ``tests/test_sequences.py`` finds mismatches on a stand-in whose minterms are AND gates, and none on the C-element stand-in or on the extracted ``ids_xor2_1``, and ``sequences_xor2`` runs in the sign-off at tt and ss. The ``completion`` bench times CD falling against the outputs settling at spacer on the extracted routed adder and gave 0.822 ns at tt and 1.234 ns at ss (``cd_fall_margin``, by ``signoff sim`` before the commit that added the bench).
    * - S3
      - At step 5 the carry rails C1_T and C1_F come from two separate ``ids_th23_1`` cells, which the placer may abut with their drains about 1.2 um apart. The hardening deck takes a half's side from the output label inside its own ring pair, so it sees no pair between two cells and passes.
      - medium
@@ -95,9 +95,9 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - A 1,480-device stand-in of the duplicated adder takes 34.5 s to 41.8 s for 20 ns, so transistor-level strikes, sag over every word and completion over every operand pair came to 106 to 116 minutes on 2 cores.
      - high
      - The upset question is answered at the logic level in Icarus, and the transistors are struck only for one node of each kind (``upset_spice``). ``completion`` runs a fixed list of 16 words, ``sag`` runs at ss alone with one operation a level, ``sequences`` runs one session for each cell and corner, and ngspice uses KLU.
-     - Not built yet (the adder benches). The stage times that ``.ci/run`` prints will show it. The characterisation stage is timed now: ``char/characterise.py`` prints its run count and time for each corner.
+     - The ``upset`` bench runs 1,781 flips and their control in about 2 s. The ``completion`` bench took 532 s at tt and 521 s at ss on the extracted routed adder (1,398 devices, about 7,650 capacitors) with ``signoff sim`` on a loaded 8-core machine, at about 0.1 s a time step, so it costs about 17 core-minutes, not 12. ``sag`` and ``upset_spice`` are not built yet. The stage times that ``.ci/run`` prints show the rest.
    * - R14
      - Struck at 3 ns with the carry-in delivered at 5 ns, the carry-in arrived before the word was taken, so the bit read 11 and was only flagged. The control without the second copy then gave no wrong word, and the fault would go uncaught. The stall limit was given three ways.
      - medium
      - Each node is flipped only in states where every other output is already valid. The last rail is held back until the word has been taken at CD + 1 ns, or for 20 ns if CD does not rise. A stall is no CD within 20 ns of the last rail. The control must give at least one wrong word.
-     - The ``upset`` bench holds the last rail back until CD + 1 ns or for 20 ns, counts a stall at 20 ns after the last rail, and flips a node only in held states with one pending bit. ``tests/test_upset.py`` checks that C(P0_T, CI_F) with A0 = 1, B0 = 0 and CI held back is not flipped, because S1 waits as well, and that the control gives wrong words. The spec rows and the fault ``adder_second_copy_removed`` are held open in ``signoff/pending`` until signoff can run a command bench without a cell.
+     - The ``upset`` bench holds the last rail back until CD + 1 ns or for 20 ns, counts a stall at 20 ns after the last rail, and flips a node only in held states with one pending bit. ``tests/test_upset.py`` checks that C(P0_T, CI_F) with A0 = 1, B0 = 0 and CI held back is not flipped, because S1 waits as well, and that the control gives wrong words. The spec rows and the fault ``adder_second_copy_removed`` run in the sign-off.

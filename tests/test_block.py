@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 import write_gds
+import write_spice as block_spice
 from groups import GROUP_ORDER, GroupError, check_groups, netlist_instances, read_groups
 from lefs import read_macro
 from table import read as read_table
@@ -518,3 +519,30 @@ def test_unknown_instance_stops_the_flow(tmp_path):
     assert run.returncode != 0
     assert "cd_every is not an instance of the netlist" in run.stdout + run.stderr
     assert not list(out.glob("adder4.*"))
+
+
+# LVS REFERENCE
+
+def test_spice_reference_holds_every_instance(tmp_path):
+    block_spice.write(NETLIST, ROOT / "build/netlist", tmp_path / "adder4.spice")
+    lines = (tmp_path / "adder4.spice").read_text().splitlines()
+    assert sum(line.startswith("x") for line in lines) == 40
+    assert "xjoin_s0_t a_s0_t b_s0_t S0_T VDD VSS ids_c2s_1" in lines
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".B(b_s0_t), ", "", "leaves B of ids_c2s_1 open"),
+    (".B(b_s0_t)", ".B(b_s0_t), .C(b_s0_t)", "names C, which ids_c2s_1 does not have"),
+])
+def test_spice_reference_refuses_a_wrong_instance(tmp_path, old, new, message):
+    netlist = tmp_path / "adder4.v"
+    text = NETLIST.read_text()
+    assert old in text
+    netlist.write_text(text.replace(old, new, 1))
+    with pytest.raises(block_spice.NetlistError, match=message):
+        block_spice.write(netlist, ROOT / "build/netlist", tmp_path / "adder4.spice")
+
+
+def test_spice_reference_without_its_netlist_fails(tmp_path):
+    with pytest.raises(block_spice.NetlistError, match="netlist is missing"):
+        block_spice.write(tmp_path / "absent.v", ROOT / "build/netlist", tmp_path / "adder4.spice")

@@ -295,3 +295,18 @@ def test_bench_failure_prints_no_figures(tmp_path):
     code, figures, error = script(tmp_path / "run", "--netlist", str(path))
     assert code != 0 and not figures
     assert "cd_all" in error
+
+
+# TRANSISTOR NODES
+def test_every_struck_node_is_a_net_of_the_extracted_block():
+    block = upset.read_block()
+    found = upset.transistor_nodes(block, upset.EXTRACTED)
+    assert len(found) == len(block.nodes)
+    assert found["a_bit0_s.minterm_tf"] == "xa_bit0_s_qn_tf"
+
+
+def test_extracted_block_without_a_struck_node_fails(tmp_path):
+    extracted = tmp_path / "adder4.spice"
+    extracted.write_text(upset.EXTRACTED.read_text().replace("xa_bit0_s_qn_tf", "xa_bit0_s_renamed"))
+    with pytest.raises(upset.BenchError, match="node a_bit0_s.minterm_tf: its net xa_bit0_s_qn_tf is not in"):
+        upset.transistor_nodes(upset.read_block(), extracted)

@@ -41,6 +41,15 @@ WORDS = (
 # Each state primitive of the library sets once two of its inputs are high,
 # resets once none is, and holds with exactly one high.
 PRIMITIVES = {"ids_c2_udp": 2, "ids_th23_udp": 3}
+EXTRACTED = ROOT / "build" / "extracted" / "adder4.spice"
+
+# STORAGE NODES
+# The schematic net that holds each model primitive's state, so each struck
+# node of the model is a node of the extracted block, named x{instance}_{net}.
+STORAGE = {("ids_xor2_1", "minterm_tf"): "qn_tf", ("ids_xor2_1", "minterm_ft"): "qn_ft",
+           ("ids_xor2_1", "minterm_tt"): "qn_tt", ("ids_xor2_1", "minterm_ff"): "qn_ff",
+           ("ids_fac_1", "rail_t"): "zn_t", ("ids_fac_1", "rail_f"): "zn_f",
+           ("ids_c2_1", "state"): "qn", ("ids_c2s_1", "state"): "qn", ("ids_cd2_1", "state"): "qn"}
 
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\S+\)")
 
@@ -180,6 +189,26 @@ def read_block(netlist=NETLIST, groups_path=GROUPS, models=MODELS):
         if not any(node.group == group for node in nodes):
             raise BenchError(f"{netlist}: group {group} holds no state node to strike")
     return Block(text, instances, cells, groups, nodes, Path(models))
+
+
+def transistor_nodes(block, extracted):
+    """{struck node: its net in the extracted block}, or BenchError naming
+    the first node that the extracted netlist lacks."""
+    try:
+        text = Path(extracted).read_text()
+    except FileNotFoundError:
+        raise BenchError(f"there is no extracted netlist {extracted}")
+    nets = {word.lower() for word in re.findall(r"[\w.]+", text)}
+    found = {}
+    for node in block.nodes:
+        net = STORAGE.get((node.cell, node.primitive))
+        if net is None:
+            raise BenchError(f"node {node.name}: no storage net is known for {node.cell} {node.primitive}")
+        name = f"x{node.instance}_{net}"
+        if name.lower() not in nets:
+            raise BenchError(f"node {node.name}: its net {name} is not in {extracted}")
+        found[node.name] = name
+    return found
 
 
 def joins(block):
@@ -583,14 +612,16 @@ def write_nodes(path, result):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def bench(folder, netlist=NETLIST, groups=GROUPS, models=MODELS, words=WORDS, nodes=None):
+def bench(folder, netlist=NETLIST, groups=GROUPS, models=MODELS, words=WORDS, nodes=None, extracted=EXTRACTED):
     """Every chosen flip on the netlist and on its control. nodes, when given,
-    limits the flips to those node names."""
+    limits the flips to those node names. Every struck node must be a node of
+    the extracted block too."""
     began = time.monotonic()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     case_list = cases(words)
     block = read_block(netlist, groups, models)
+    transistor_nodes(block, extracted)
     if nodes is not None:
         if missing := [name for name in nodes if name not in {node.name for node in block.nodes}]:
             raise BenchError(f"{netlist}: there is no node {missing[0]} to strike")
@@ -624,10 +655,12 @@ def main():
     parser.add_argument("--netlist", default=str(NETLIST), help="default: block/adder4.v")
     parser.add_argument("--groups", default=str(GROUPS), help="default: block/adder4_groups.txt")
     parser.add_argument("--folder", help="default: $SIGNOFF_DIR, or build/upset by hand")
+    parser.add_argument("--extracted", help="the extracted block (default: $SIGNOFF_NETLIST, or build/extracted/adder4.spice)")
     args = parser.parse_args()
     folder = args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "upset"
+    extracted = args.extracted or os.environ.get("SIGNOFF_NETLIST") or EXTRACTED
     try:
-        result = bench(folder, args.netlist, args.groups)
+        result = bench(folder, args.netlist, args.groups, extracted=extracted)
     except BenchError as error:
         sys.exit(f"upset: {error}")
     print(report(result))

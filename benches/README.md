@@ -4,12 +4,13 @@ Each bench runs ngspice or Icarus on the extracted netlists or models and prints
 
 | bench | folder | state |
 |---|---|---|
-| `qcrit_CELL`, critical charge of each node | `qcrit/` | `qcrit_inv`, `qcrit_c2`, `qcrit_c2s` and `qcrit_xor2` run in the sign-off |
+| `qcrit_CELL`, critical charge of each node | `qcrit/` | `qcrit_inv`, `qcrit_c2`, `qcrit_c2s`, `qcrit_xor2`, `qcrit_fac` and `qcrit_cd2` run in the sign-off |
 | distance between the diffusions of named nodes | `spacing/` | `report.py` writes `doc/reports/node_spacing.md` |
 | the two C-elements side by side | `c_elements/` | writes `doc/reports/c_elements.md` |
 | lowest switching supply of the C-elements | `supply/` | writes `doc/reports/c_element_supply.md` |
-| `sequences_CELL`, every spacer-data-spacer sequence against the Verilog model | `sequences/` | `sequences_xor2` runs in the sign-off |
-| `upset`, one flipped state node of the adder at the logic level | `upset/` | written; signoff 1.6c runs a command bench only for a cell, so its rows wait in `signoff/pending` |
-| `completion`, `sag`, `upset_spice` | | not written yet |
+| `sequences_CELL`, every spacer-data-spacer sequence against the Verilog model | `sequences/` | `sequences_xor2`, `sequences_fac` and `sequences_cd2` run in the sign-off |
+| `upset`, one flipped state node of the adder at the logic level | `upset/` | runs in the sign-off for the block `adder4`, whose extracted netlist gives the net of each struck node |
+| `completion`, the routed adder in a four-phase handshake closed through CD | `adder/` | runs in the sign-off at tt and ss |
+| `sag`, `upset_spice` | | not written yet |
 
 `signoff/pending` lists each bench that the specification names and that does not pass yet.

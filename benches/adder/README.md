@@ -1,0 +1,22 @@
+# Handshake benches of the adder
+
+`handshake.py` runs the extracted routed adder `adder4` in ngspice, with a four-phase handshake closed through CD.
+The sender and receiver are a Verilog module, compiled by Icarus and run inside ngspice through `d_cosim` (the `ivlng` co-simulation), so the environment reacts to CD as a real receiver would.
+
+- Every run starts from a 10 ns supply ramp with every input at spacer, not from an operating point.
+- The sender presents a word on all 18 input rails at once, with 0.1 ns input slews (20 to 80 %) from 0 V to the supply.
+- The receiver waits for CD, takes the word 1 ns after CD rises, returns the inputs to spacer and waits for CD to fall before the next word.
+- A wait longer than 2 us of simulated time is a stall.
+- Every output rail, CD and ACK carry 8 fF. The environment reads CD and the output rails against half the supply.
+
+The figures come from the waveforms, not from the environment's samples.
+
+| figure | definition |
+|---|---|
+| `cd_margin_ns` | least time from the outputs settling as a valid word (every bit with exactly one rail above half the supply) to CD rising |
+| `cd_fall_margin_ns` | least time from the outputs settling at spacer to CD falling |
+| `reset_width_ns` | least time CD stays low between two operations |
+| `wrong_words`, `flagged_words` | taken words with every bit valid that differ from the sum, and taken words with a spacer or illegal bit |
+| `illegal_samples` | time points with both rails of one output above half the supply |
+
+The `completion` bench runs a fixed list of 16 words that covers carry chains of every length, from the carry-in and from each generating bit, and both values of every input and output bit.
