@@ -187,3 +187,36 @@ def test_cd_margin_against_a_finer_step(tmp_path):
         coarse, fine = (run.result() for run in runs)
     assert fine > 0.3
     assert coarse == pytest.approx(fine, rel=0.05)
+
+
+# SAG FIGURES
+LEVELS = [3.3, 1.0, 0.6, 3.3]
+WORDS = [(15, 0, 1), (5, 10, 1), (7, 9, 0), (15, 0, 1)]
+
+
+def taken(index, present, take, rails=SIXTEEN):
+    return Operation(index, present, take=take, rails=rails, spacer=take)
+
+
+def test_sag_figures_of_a_stall_at_the_lowest_level():
+    operations = [taken(0, 10.0, 15.0), taken(1, 30.0, 60.0, [(0, 1), (0, 1), (0, 1), (0, 1), (1, 0)]),
+                  Operation(2, 100.0, stalls=["rising"]), taken(3, 2200.0, 2206.0)]
+    found = handshake.sag_figures(operations, WORDS, LEVELS, end=2210.0)
+    assert found["lowest_vdd_v"] == 1.0
+    assert found["longest_gap_ns"] == pytest.approx(2146.0)
+    assert (found["wrong_results"], found["resumed"], found["completed"], found["stalls"]) == (0, 1, 3, 1)
+
+
+def test_sag_figures_count_a_wrong_word():
+    seventeen = [(1, 0), (0, 1), (0, 1), (0, 1), (1, 0)]
+    operations = [taken(index, 10.0 * index + 1, 10.0 * index + 5) for index in range(4)]
+    operations[1].rails = seventeen
+    found = handshake.sag_figures(operations, WORDS, LEVELS, end=50.0)
+    assert found["lowest_vdd_v"] == 0.6
+    assert (found["wrong_results"], found["flagged_results"]) == (1, 0)
+
+
+def test_sag_without_a_completed_operation_fails():
+    operations = [Operation(index, 10.0 * index, stalls=["rising"]) for index in range(4)]
+    with pytest.raises(HandshakeError, match="no operation completed"):
+        handshake.sag_figures(operations, WORDS, LEVELS, end=50.0)

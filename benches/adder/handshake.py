@@ -396,15 +396,25 @@ def completion(folder, netlist, header, vdd):
 def sag(folder, netlist, header):
     log, waves = run(folder, netlist, header, SAG_WORDS, SAG_LEVELS, SAG_LEVELS[0])
     operations = read_log(log, len(SAG_WORDS))
+    return sag_figures(operations, SAG_WORDS, SAG_LEVELS, waves["time"][-1]) | {"illegal_samples": illegal_samples(waves)}
+
+
+def sag_figures(operations, words, levels, end):
+    """The staircase's figures from the operations, one at each level: the
+    lowest level at which the word was taken, the longest time between two
+    taken words (from the first word's presentation to the end of the run),
+    the wrong and flagged words, and the words taken once the supply is back
+    above 3.0 V after its lowest level."""
     completed = [operation for operation in operations if operation.take is not None]
-    verdicts = [judge(SAG_WORDS[operation.index], operation.rails) for operation in completed]
-    lowest = min(range(len(SAG_LEVELS)), key=lambda index: SAG_LEVELS[index])
-    moments = [operations[0].present] + [operation.take for operation in completed] + [waves["time"][-1]]
-    return {"lowest_vdd_v": min((SAG_LEVELS[operation.index] for operation in completed), default=float("nan")),
-            "longest_gap_ns": max(np.diff(moments)),
+    if not completed:
+        raise HandshakeError("no operation completed at any level")
+    verdicts = [judge(words[operation.index], operation.rails) for operation in completed]
+    lowest = min(range(len(levels)), key=lambda index: levels[index])
+    moments = [operations[0].present] + [operation.take for operation in completed] + [end]
+    return {"lowest_vdd_v": min(levels[operation.index] for operation in completed),
+            "longest_gap_ns": float(max(np.diff(moments))),
             "wrong_results": verdicts.count("wrong"), "flagged_results": verdicts.count("flagged"),
-            "illegal_samples": illegal_samples(waves),
-            "resumed": sum(1 for operation in completed if operation.index > lowest and SAG_LEVELS[operation.index] > 3.0),
+            "resumed": sum(1 for operation in completed if operation.index > lowest and levels[operation.index] > 3.0),
             "completed": len(completed), "stalls": sum(len(operation.stalls) for operation in operations)}
 
 

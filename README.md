@@ -52,4 +52,4 @@ make test     # runs the tests and the hardening deck
 `signoff run signoff/idle_spacer.toml` (or `make signoff`) judges what was built.
 Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, each row with its reason, and no release is cut while that list holds a row.
-CI (`.ci/run`) runs both commands above and then `signoff run` on a clean clone, and prints the pending list and the time of each stage.
+CI (`.ci/run`) runs the build, then the tests and `signoff run` side by side, on a clean clone, and prints the pending list and the time of each stage.
