@@ -67,7 +67,7 @@ OpenSTA reads the statetable Liberty, but no step is timing driven.
 
 ## Results
 
-From `make block` and `signoff run signoff/idle_spacer.toml --only routed` on an 8-core machine, the flow on one thread.
+The flow's figures come from `make block` at 63d7318 (one thread on an 8-core machine), the distances from `make hardening` at the same commit, and the sign-off's from the CI run at 207b419.
 
 | figure | value |
 |---|---|
@@ -76,13 +76,14 @@ From `make block` and `signoff run signoff/idle_spacer.toml --only routed` on an
 | instances | 40 logic cells and 940 `ids_tap_1` |
 | utilisation (logic cell area over core area) | 0.475 |
 | routed wire length | 7,381 um |
-| least Activ distance between groups | 15.66 um (HR.COPY 10 um) |
-| least Activ distance between the joins of a pair | 2.88 um (HR.DRAIN 2.0 um) |
+| least Activ distance between groups | 15.660 um (HR.COPY 10 um) |
+| least distance between the drains of the joins of a pair | 4.170 um (HR.DRAIN 2.0 um), 2.88 um between the two cells' Activ |
 | router violations | 0 |
-| OpenROAD run time | 21 s |
-| signoff `routed` | every row cell used as drawn, KLayout DRC no violation, LVS 1,398 devices match, 26 s |
+| OpenROAD run time | 22.4 s |
+| signoff `routed` | every row cell used as drawn, KLayout DRC with no violation, LVS, 36 s |
 
 `make hardening` measures the least distances on the routed block's GDS (`doc/reports/hardening.md`), and `tests/test_block.py` measures them again between the Activ of the listed instances and checks the tracks, the pins, the rows and the lists.
+The sign-off also judges the block as a cell of its own (`adder4`), whose LVS passes against `build/netlist/adder4.spice`, and whose extracted netlist the `completion` and `upset` benches simulate.
 
 ## Limits
 
