@@ -70,7 +70,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - A supply sag to 1.5 V slows the logic only 2.6 times, and a count of operations cannot tell a stall from steady completion.
      - low-medium
      - VDD falls to 0.6 V and back, and the bench reports the lowest completing VDD, the longest gap, wrong results and operations after recovery.
-     - The ``sag`` mode of ``benches/adder/handshake.py`` is written and reports these figures. Run by hand at ss 125 C it completed an operation at every level down to 0.6 V (636 ns for the word at 0.6 V), with no wrong result, no illegal sample and one operation after recovery, in 1,302 s on one core. It is not a sign-off bench yet, because its two runs do not fit CI's budget, and its rows stay in ``signoff/pending``.
+     - The ``sag`` mode of ``benches/adder/handshake.py`` is written and reports these figures. Run by hand at ss 125 C it completed an operation at every level down to 0.6 V (636 ns for the word at 0.6 V), with no wrong result, no illegal sample and one operation after recovery, in 1,302 s on one core. At ss -40 C the word at 0.7 V completed in 1,568 ns, but CD did not fall within 2 us after the spacer (55 minutes on one core). That run's environment then presented the 0.6 V word while CD was still high and took a spacer word; the environment now holds a word back while CD is high. It is not a sign-off bench yet, because its two runs do not fit CI's budget, and its rows stay in ``signoff/pending``.
    * - S1
      - In the adder, S0's minterm C(P0_F, CI_T) holds 0 while the carry-in is still spacer and every other output is valid. One strike flips it, S0_T rises, CD rises, and the user takes S0 = 1 before the carry-in arrives as 0.
      - high

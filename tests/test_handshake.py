@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -220,3 +221,26 @@ def test_sag_without_a_completed_operation_fails():
     operations = [Operation(index, 10.0 * index, stalls=["rising"]) for index in range(4)]
     with pytest.raises(HandshakeError, match="no operation completed"):
         handshake.sag_figures(operations, WORDS, LEVELS, end=50.0)
+
+
+def test_flagged_word_is_no_completion():
+    operations = [taken(0, 10.0, 15.0), taken(1, 30.0, 60.0), taken(2, 100.0, 101.0, [(0, 0)] * 5),
+                  taken(3, 2200.0, 2206.0)]
+    found = handshake.sag_figures(operations, WORDS, LEVELS, end=2210.0)
+    assert (found["lowest_vdd_v"], found["flagged_results"], found["completed"]) == (1.0, 1, 3)
+
+
+def test_word_held_back_while_cd_is_high_is_read():
+    log = ("present 0 at 15.0000\ntake 0 at 19.8520 rails 01 01 01 01 10\nspacer 0 at 19.8520\n"
+           "stall 0 at 2019.8520 falling\nstall 1 at 4029.8520 falling\n")
+    first, second = handshake.read_log(log, 2)
+    assert first.stalls == ["falling"]
+    assert second.present is None and second.stalls == ["not presented, CD still high"]
+
+
+def test_environment_compiles(tmp_path):
+    text, _ = handshake.environment(handshake.SAG_WORDS, handshake.SAG_LEVELS)
+    (tmp_path / "environment.v").write_text(text)
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "environment.vvp"), str(tmp_path / "environment.v")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr

@@ -147,19 +147,28 @@ module environment ({", ".join(ENV_INPUTS + outputs)});
     {level_bus} = {len(levels)}'b1;
     #{ramp + settle};
     for (index = 0; index < {len(words)}; index = index + 1) begin
-{step}      $display("present %0d at %.4f", index, $realtime);
-      present(words[index]);
-      await_cd(1);
+{step}      // A CD that has not fallen yet keeps the next word back, as the
+      // four-phase protocol asks, for at most one more stall.
+      edge_seen = 1;
+      if (cd) begin
+        await_cd(0);
+        if (!edge_seen) $display("stall %0d at %.4f falling", index, $realtime);
+      end
       if (edge_seen) begin
-        #{TAKE};
-        $display("take %0d at %.4f rails %b%b %b%b %b%b %b%b %b%b", index, $realtime,
-                 s0_t, s0_f, s1_t, s1_f, s2_t, s2_f, s3_t, s3_f, co_t, co_f);
-      end else
-        $display("stall %0d at %.4f rising", index, $realtime);
-      spacer;
-      $display("spacer %0d at %.4f", index, $realtime);
-      await_cd(0);
-      if (!edge_seen) $display("stall %0d at %.4f falling", index, $realtime);
+        $display("present %0d at %.4f", index, $realtime);
+        present(words[index]);
+        await_cd(1);
+        if (edge_seen) begin
+          #{TAKE};
+          $display("take %0d at %.4f rails %b%b %b%b %b%b %b%b %b%b", index, $realtime,
+                   s0_t, s0_f, s1_t, s1_f, s2_t, s2_f, s3_t, s3_f, co_t, co_f);
+        end else
+          $display("stall %0d at %.4f rising", index, $realtime);
+        spacer;
+        $display("spacer %0d at %.4f", index, $realtime);
+        await_cd(0);
+        if (!edge_seen) $display("stall %0d at %.4f falling", index, $realtime);
+      end
     end
     $display("finished at %.4f", $realtime);
     done = 1;
@@ -273,6 +282,9 @@ def read_log(log, count):
         index, moment = int(index), float(moment)
         if kind == "present":
             operations[index] = Operation(index, moment)
+            continue
+        if kind == "stall" and index not in operations:
+            operations[index] = Operation(index, None, stalls=["not presented, CD still high"])
             continue
         if index not in operations:
             raise HandshakeError(f"the environment reported '{kind}' of word {index} before presenting it")
@@ -400,20 +412,23 @@ def sag(folder, netlist, header):
 
 
 def sag_figures(operations, words, levels, end):
-    """The staircase's figures from the operations, one at each level: the
-    lowest level at which the word was taken, the longest time between two
-    taken words (from the first word's presentation to the end of the run),
-    the wrong and flagged words, and the words taken once the supply is back
-    above 3.0 V after its lowest level."""
-    completed = [operation for operation in operations if operation.take is not None]
+    """The staircase's figures from the operations, one at each level. An
+    operation completes when its word is taken with every bit valid. The
+    figures are the lowest level at which one completed, the longest time
+    between two completions (from the first word's presentation to the end of
+    the run), the wrong and flagged words, and the completions once the
+    supply is back above 3.0 V after its lowest level."""
+    taken = [operation for operation in operations if operation.take is not None]
+    verdicts = {operation.index: judge(words[operation.index], operation.rails) for operation in taken}
+    completed = [operation for operation in taken if verdicts[operation.index] != "flagged"]
     if not completed:
         raise HandshakeError("no operation completed at any level")
-    verdicts = [judge(words[operation.index], operation.rails) for operation in completed]
     lowest = min(range(len(levels)), key=lambda index: levels[index])
     moments = [operations[0].present] + [operation.take for operation in completed] + [end]
     return {"lowest_vdd_v": min(levels[operation.index] for operation in completed),
             "longest_gap_ns": float(max(np.diff(moments))),
-            "wrong_results": verdicts.count("wrong"), "flagged_results": verdicts.count("flagged"),
+            "wrong_results": list(verdicts.values()).count("wrong"),
+            "flagged_results": list(verdicts.values()).count("flagged"),
             "resumed": sum(1 for operation in completed if operation.index > lowest and levels[operation.index] > 3.0),
             "completed": len(completed), "stalls": sum(len(operation.stalls) for operation in operations)}
 

@@ -5,7 +5,7 @@ The sender and receiver are a Verilog module, compiled by Icarus and run inside 
 
 - Every run starts from a 10 ns supply ramp with every input at spacer, not from an operating point.
 - The sender presents a word on all 18 input rails at once, with 0.1 ns input slews (20 to 80 %) from 0 V to the supply.
-- The receiver waits for CD, takes the word 1 ns after CD rises, returns the inputs to spacer and waits for CD to fall before the next word.
+- The receiver waits for CD, takes the word 1 ns after CD rises, returns the inputs to spacer and waits for CD to fall before the next word. A word is held back while CD is still high.
 - A wait longer than 2 us of simulated time is a stall.
 - Every output rail, CD and ACK carry 8 fF. The environment reads CD and the output rails against half the supply.
 
@@ -22,5 +22,5 @@ The figures come from the waveforms, not from the environment's samples.
 The `completion` bench runs a fixed list of 16 words that covers carry chains of every length, from the carry-in and from each generating bit, and both values of every input and output bit.
 
 The `sag` mode runs one word at each step of the supply staircase (3.3, 1.5, 1.2, 1.0, 0.9, 0.8, 0.7 and 0.6 V, then 3.3 V), with 10 ns ramps between levels, and moves to the next level once the operation is done or a CD edge has not come within 2 us.
-It prints `lowest_vdd_v` (the lowest level at which a word was taken), `longest_gap_ns` (the longest time between two taken words, from the first word's presentation to the end of the run), `wrong_results`, `illegal_samples` and `resumed` (words taken back above 3.0 V after the lowest level).
+It prints `lowest_vdd_v` (the lowest level at which a word was taken with every bit valid), `longest_gap_ns` (the longest time between two taken words, from the first word's presentation to the end of the run), `wrong_results`, `illegal_samples` and `resumed` (words taken back above 3.0 V after the lowest level).
 At ss 125 C it took 1,302 s on one core, most of it below 1 V where one operation takes hundreds of ns, so it is not in the sign-off yet.
