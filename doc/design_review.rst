@@ -55,7 +55,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - A carry-in tied to data deadlocks the handshake at the first spacer.
      - medium
      - The carry-in is a dual-rail port that the environment cycles; tie cells drive only a version code.
-     - ``tests/test_block.py`` finds no constant, no tie cell and no supply net on a signal pin of the adder's netlist, and finds each of them when one is planted in a copy. The tie cells are not built yet, and the ``completion`` and ``sag`` benches that show the handshake cycling are not built yet.
+     - ``tests/test_block.py`` finds no constant, no tie cell and no supply net on a signal pin of the adder's netlist, and finds each of them when one is planted in a copy. The tie cells are not built yet. The ``completion`` bench, run by hand, cycles the handshake through 16 words on the extracted adder at tt and ss, with the carry-in a port that the environment drives.
    * - R9
      - One fault entry cannot fail two checks, and one ``sequences`` bench reran every cell in each fault copy.
      - medium
@@ -95,7 +95,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - A 1,480-device stand-in of the duplicated adder takes 34.5 s to 41.8 s for 20 ns, so transistor-level strikes, sag over every word and completion over every operand pair came to 106 to 116 minutes on 2 cores.
      - high
      - The upset question is answered at the logic level in Icarus, and the transistors are struck only for one node of each kind (``upset_spice``). ``completion`` runs a fixed list of 16 words, ``sag`` runs at ss alone with one operation a level, ``sequences`` runs one session for each cell and corner, and ngspice uses KLU.
-     - The ``upset`` bench runs 1,781 flips and their control in about 2 s. The ``completion`` bench took 532 s at tt and 521 s at ss on the extracted routed adder (1,398 devices, about 7,650 capacitors) with ``signoff sim`` on a loaded 8-core machine, at about 0.1 s a time step, so it costs about 17 core-minutes, not 12. ``sag`` and ``upset_spice`` are not built yet. The stage times that ``.ci/run`` prints show the rest.
+     - The ``upset`` bench runs 1,781 flips and their control in about 2 s. The ``completion`` bench took 532 s at tt and 521 s at ss on the extracted routed adder (1,398 devices, about 7,650 capacitors) with ``signoff sim`` on a loaded 8-core machine, at about 0.1 s a time step, so it costs about 17 core-minutes, not 12. With it, CI on 2 cores took 3,731 s at 6795dfd, over the 60 minutes, with the tests and the sign-off already side by side, so the bench runs by hand only and its rows are pending with its figures. ``sag`` is run by hand too, and ``upset_spice`` is not built yet.
    * - R14
      - Struck at 3 ns with the carry-in delivered at 5 ns, the carry-in arrived before the word was taken, so the bit read 11 and was only flagged. The control without the second copy then gave no wrong word, and the fault would go uncaught. The stall limit was given three ways.
      - medium

@@ -36,7 +36,7 @@ The committed LEF, Liberty and Verilog views are refreshed from `build/` with `m
 `block/` holds the duplicated dual-rail 4-bit adder with completion detection, whose copies and joins sit in separate row groups at least HR.COPY apart.
 `make block` places and routes it with OpenROAD through the project's own Tcl, merges the cells' GDS into `build/block/adder4.gds` and draws `doc/reports/adder4.png`, and signoff's `routed` check runs DRC and LVS on the result.
 `make density` runs the kit's density deck on the block's GDS and writes `doc/reports/density.md`, and it fails while any density rule is not met.
-The sign-off also lists the block as a cell of its own (`adder4`, not a row cell), so its layout is checked against `build/netlist/adder4.spice`, written by `block/write_spice.py` from the same netlist, and its extracted netlist feeds the `completion` and `upset` benches (`benches/adder/`, `benches/upset/`).
+The sign-off also lists the block as a cell of its own (`adder4`, not a row cell), so its layout is checked against `build/netlist/adder4.spice`, written by `block/write_spice.py` from the same netlist, and its extracted netlist gives the `upset` bench the nets of its struck nodes (`benches/upset/`). The `completion` bench (`benches/adder/`) runs on the same netlist by hand only, because of its cost.
 The block's own notes beside its netlist give its floorplan, flow and results.
 
 ## Set-up on a fresh machine

@@ -19,7 +19,7 @@ The figures come from the waveforms, not from the environment's samples.
 | `wrong_words`, `flagged_words` | taken words with every bit valid that differ from the sum, and taken words with a spacer or illegal bit |
 | `illegal_samples` | time points with both rails of one output above half the supply |
 
-The `completion` bench runs a fixed list of 16 words that covers carry chains of every length, from the carry-in and from each generating bit, and both values of every input and output bit.
+The `completion` bench, which runs by hand only because it costs about 17 core-minutes, runs a fixed list of 16 words that covers carry chains of every length, from the carry-in and from each generating bit, and both values of every input and output bit.
 
 The `sag` mode runs one word at each step of the supply staircase (3.3, 1.5, 1.2, 1.0, 0.9, 0.8, 0.7 and 0.6 V, then 3.3 V), with 10 ns ramps between levels, and moves to the next level once the operation is done or a CD edge has not come within 2 us.
 It prints `lowest_vdd_v` (the lowest level at which a word was taken with every bit valid), `longest_gap_ns` (the longest time between two taken words, from the first word's presentation to the end of the run), `wrong_results`, `illegal_samples` and `resumed` (words taken back above 3.0 V after the lowest level).
