@@ -101,7 +101,7 @@ def test_rule_not_run_fails(tmp_path):
 
 
 def test_unfinished_deck_fails(tmp_path):
-    log = edited(tmp_path, "pass.log", "KLayout DRC run for density table completed in 0.82 seconds", "")
+    log = edited(tmp_path, "pass.log", "KLayout DRC run for density table completed in 0.39 seconds", "")
     with pytest.raises(DensityError, match="the deck did not finish"):
         read_all(DECK, CASES / "pass.lyrdb", log, 0)
 
@@ -141,8 +141,8 @@ def test_report_of_passing_case(tmp_path):
     text = summary.read_text()
     assert code == 0
     assert "## Rules not met" not in text
-    assert "`make density` at " in text and "KLayout 0.30.8, 2026-12-20 07:58 +0000" in text
-    assert "The deck took 0.82 s on 1 thread, and the kit's runner 4.81 s in all." in text
+    assert "`make density` at " in text and "KLayout 0.30.8, 2026-12-20 12:42 +0000" in text
+    assert "The deck took 0.39 s on 1 thread, and the kit's runner 3.86 s in all." in text
 
 
 def test_report_of_failing_case(tmp_path, capsys):
