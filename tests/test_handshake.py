@@ -239,7 +239,7 @@ def test_word_held_back_while_cd_is_high_is_read():
 
 
 def test_environment_compiles(tmp_path):
-    text, _ = handshake.environment(handshake.SAG_WORDS, handshake.SAG_LEVELS)
+    text = handshake.environment(handshake.SAG_WORDS, handshake.SAG_LEVELS).text
     (tmp_path / "environment.v").write_text(text)
     done = subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "environment.vvp"), str(tmp_path / "environment.v")],
                           capture_output=True, text=True)

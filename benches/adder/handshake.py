@@ -80,6 +80,14 @@ ENV_INPUTS = ["cd", *[name.lower() for name in rails(OUTPUTS)]]
 ENV_RAILS = [name.lower() for name in rails(OPERANDS)]
 
 
+@dataclass
+class Environment:
+    text: str  # Verilog module environment
+    outputs: list  # input rails, supply levels and done
+    levels: list  # V, of each supply level output
+    bound: float  # ns, the longest run
+
+
 def environment(words, levels, ramp=RAMP, settle=SETTLE):
     """The sender and receiver of the four-phase handshake in Verilog. The
     words run in order. With one supply level per word, each operation runs
@@ -175,20 +183,19 @@ module environment ({", ".join(ENV_INPUTS + outputs)});
   end
 endmodule
 """
-    return text, outputs
+    return Environment(text, outputs, list(levels), settle + len(words) * (2 * ramp + 2 * STALL + TAKE))
 
 
 # DECK
-def deck(header, words, levels, vdd, ports, ramp=RAMP, max_step=MAX_STEP):
+def deck(header, env, ports, ramp=RAMP, max_step=MAX_STEP, extra=(), probes=()):
     """The ngspice deck of one run: the supply follows the level outputs of
     the environment with RAMP-long ramps, every input rail swings between 0
     and the supply, and the environment reads CD and the output rails against
-    half the supply."""
-    _, outputs = environment(words, levels, ramp)
-    levels = levels if len(levels) > 1 else [vdd]
+    half the supply. extra lines go into the circuit, and probes are more
+    nodes to write out."""
     analog_in = ["cd", *[name.lower() for name in rails(OUTPUTS)]]
     lines = ["* adder4 four-phase handshake closed through CD", header.rstrip(), ".include adder4.spice", OPTIONS]
-    supply = " + ".join(f"{level:g} * V(level{index}_v)" for index, level in enumerate(levels))
+    supply = " + ".join(f"{level:g} * V(level{index}_v)" for index, level in enumerate(env.levels))
     lines += [f"bvdd vdd 0 V = {supply}", "vvss vss 0 0"]
     nodes = ["vdd" if port == "VDD" else "vss" if port == "VSS" else port.lower() for port in ports]
     lines.append(f"xadder {' '.join(nodes)} adder4")
@@ -199,27 +206,27 @@ def deck(header, words, levels, vdd, ports, ramp=RAMP, max_step=MAX_STEP):
                  "threshold")
     lines.append(".model threshold adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)")
     lines.append(f"aenvironment [{' '.join(f'{name}_d' for name in analog_in)}] "
-                 f"[{' '.join(f'{name}_d' for name in outputs)}] null environment")
+                 f"[{' '.join(f'{name}_d' for name in env.outputs)}] null environment")
     lines.append('.model environment d_cosim simulation="ivlng" sim_args=["environment.vvp"]')
     edge = SLEW / 0.6
     lines.append(f"adrive [{' '.join(f'{name}_d' for name in ENV_RAILS)}] [{' '.join(f'{name}_v' for name in ENV_RAILS)}] "
                  "drive")
     lines.append(f".model drive dac_bridge(out_low=0 out_high=1 t_rise={edge:g}n t_fall={edge:g}n)")
-    level_names = [f"level{index}" for index in range(len(levels))]
+    level_names = [f"level{index}" for index in range(len(env.levels))]
     lines.append(f"alevel [{' '.join(f'{name}_d' for name in level_names + ['done'])}] "
                  f"[{' '.join(f'{name}_v' for name in level_names + ['done'])}] ramp")
     lines.append(f".model ramp dac_bridge(out_low=0 out_high=1 t_rise={ramp:g}n t_fall={ramp:g}n)")
     lines += [f"b{name} {name} vss V = V({name}_v) * V(vdd)" for name in ENV_RAILS]
-    bound = SETTLE + len(words) * (2 * ramp + 2 * STALL + TAKE)
-    probes = " ".join(f"v({name})" for name in ["vdd"] + analog_in)
-    lines += [".control", "stop when v(done_v) > 0.5", f"tran {min(0.01, max_step):g}n {bound:g}n 0 {max_step:g}n",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {probes}",
+    lines += list(extra)
+    written = " ".join(f"v({name})" for name in ["vdd"] + analog_in + list(probes))
+    lines += [".control", "stop when v(done_v) > 0.5", f"tran {min(0.01, max_step):g}n {env.bound:g}n 0 {max_step:g}n",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {written}",
               f"echo {spice.FINISHED}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # RUN
-def run(folder, netlist, header, words, levels, vdd, ramp=RAMP, settle=SETTLE, max_step=MAX_STEP):
+def run(folder, netlist, header, env, ramp=RAMP, max_step=MAX_STEP, extra=(), probes=()):
     """Build and run one handshake on the extracted block; the environment's
     log lines and the waveforms as {name: array}."""
     folder = Path(folder)
@@ -228,13 +235,12 @@ def run(folder, netlist, header, words, levels, vdd, ramp=RAMP, settle=SETTLE, m
     folder.mkdir(parents=True)
     ports = block_ports(netlist)
     shutil.copy(netlist, folder / "adder4.spice")
-    text, _ = environment(words, levels, ramp, settle)
-    (folder / "environment.v").write_text(text)
+    (folder / "environment.v").write_text(env.text)
     compiled = subprocess.run(["iverilog", "-g2012", "-o", "environment.vvp", "environment.v"], cwd=folder,
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise HandshakeError(f"iverilog failed on the environment: {compiled.stderr.strip()}")
-    (folder / "deck.sp").write_text(deck(header, words, levels, vdd, ports, ramp, max_step))
+    (folder / "deck.sp").write_text(deck(header, env, ports, ramp, max_step, extra, probes))
     (folder / ".spiceinit").write_text(spice.spiceinit())
     environment_vars = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder.resolve())}
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -396,7 +402,7 @@ def margins(waves, operations):
 
 # FIGURES
 def completion(folder, netlist, header, vdd):
-    log, waves = run(folder, netlist, header, COMPLETION_WORDS, [vdd], vdd)
+    log, waves = run(folder, netlist, header, environment(COMPLETION_WORDS, [vdd]))
     operations = read_log(log, len(COMPLETION_WORDS))
     rise, fall, width = margins(waves, operations)
     verdicts = [judge(COMPLETION_WORDS[operation.index], operation.rails) for operation in operations]
@@ -406,7 +412,7 @@ def completion(folder, netlist, header, vdd):
 
 
 def sag(folder, netlist, header):
-    log, waves = run(folder, netlist, header, SAG_WORDS, SAG_LEVELS, SAG_LEVELS[0])
+    log, waves = run(folder, netlist, header, environment(SAG_WORDS, SAG_LEVELS))
     operations = read_log(log, len(SAG_WORDS))
     return sag_figures(operations, SAG_WORDS, SAG_LEVELS, waves["time"][-1]) | {"illegal_samples": illegal_samples(waves)}
 
@@ -491,7 +497,7 @@ if __name__ == "__main__":
 def first_margin(folder, netlist, header, word, vdd, max_step, ramp=2.0, settle=1.0):
     """cd_margin_ns of one word after a short supply ramp, at the given
     largest time step in ns, to hold the bench's time step against a finer one."""
-    log, waves = run(folder, netlist, header, [word], [vdd], vdd, ramp, settle, max_step)
+    log, waves = run(folder, netlist, header, environment([word], [vdd], ramp, settle), ramp, max_step)
     operation = read_log(log, 1)[0]
     if operation.take is None:
         raise HandshakeError(f"word {word}: CD did not rise")

@@ -350,6 +350,11 @@ class Flip:
     case: Case
     pin: str  # the net inside the cell that is forced
     level: int
+    pulse: bool = False  # a driven net, disturbed for a moment
+
+    @property
+    def target(self):
+        return f"{self.node.instance}.{self.pin}" if self.pulse else self.node.name
 
 
 def waiting(node, held):
@@ -375,6 +380,36 @@ def choose(nodes, surveyed):
             if waiting(node, held):
                 pin, level = strike_pin(node, held)
                 flips.append(Flip(node, case, pin, level))
+    return flips
+
+
+# PULSES
+# The SPICE bench also strikes driven nets, which a strike can only disturb for
+# a moment: the output of every join and both OR outputs of every completion
+# detector. Here such a net is forced to the other level for STRIKE_NS.
+def pulse_targets(block):
+    """(state node, net) of every driven net to be pulsed, with the state node
+    that the net drives or that reads it."""
+    join_names = set(joins(block))
+    targets = []
+    for node in block.nodes:
+        if node.instance in join_names:
+            targets.append((node, node.output))
+        elif node.cell == "ids_cd2_1":
+            targets += [(node, net) for net in node.inputs]
+    return targets
+
+
+def choose_pulses(block, surveyed):
+    """Every (driven net, case) in which every output but one is valid, with
+    the net pulsed to the other level."""
+    flips = []
+    for case, held in surveyed.items():
+        if len(pending(held.rails, str(case))) != 1:
+            continue
+        for node, net in pulse_targets(block):
+            level = held.states[node] if net == node.output else held.inputs[node][node.inputs.index(net)]
+            flips.append(Flip(node, case, net, 1 - level, pulse=True))
     return flips
 
 
@@ -543,13 +578,13 @@ class Outcome:
 def strike_runs(block, netlist_text, flips, folder):
     """The verdict of every flip on one netlist."""
     strikes = sorted({(flip.node, flip.pin, flip.level) for flip in flips},
-                     key=lambda strike: (block.nodes.index(strike[0]), strike[1], strike[2]))
+                     key=lambda strike: (strike[0].name, strike[1], strike[2]))
     index_of = {strike: index for index, strike in enumerate(strikes)}
     runs = [(number, flip.case, index_of[(flip.node, flip.pin, flip.level)]) for number, flip in enumerate(flips)]
     found = simulate(block, netlist_text, runs, strikes, folder)
     outcomes = []
     for number, flip in enumerate(flips):
-        lines, what = found.get(number, {}), f"node {flip.node.name}, {flip.case}"
+        lines, what = found.get(number, {}), f"node {flip.target}, {flip.case}"
         start_check(block, lines, what)
         siblings = [node for node in block.nodes if node.instance == flip.node.instance]
         before, after = (lines.get("before") or [""])[0], (lines.get("after") or [""])[0]
@@ -560,7 +595,7 @@ def strike_runs(block, netlist_text, flips, folder):
                              f"({before} to {after})")
         position = siblings.index(flip.node)
         changed = [sibling.name for sibling, old, new in zip(siblings, before, after) if old != new]
-        if changed != [flip.node.name] or after[position] != str(1 - int(before[position])):
+        if not flip.pulse and (changed != [flip.node.name] or after[position] != str(1 - int(before[position]))):
             raise BenchError(f"{what}: forcing {flip.pin} to {flip.level} changed {', '.join(changed) or 'nothing'} "
                              f"({before} to {after}), not the node alone")
         if len(lines.get("taken", [])) == 1:
@@ -596,7 +631,7 @@ class Result:
 
 def write_outcomes(path, outcomes):
     lines = [f"{'node':<24} {'word':<34} {'verdict':<8} taken"]
-    lines += [f"{outcome.flip.node.name:<24} {str(outcome.flip.case):<34} {outcome.verdict:<8} {outcome.word}"
+    lines += [f"{outcome.flip.target:<24} {str(outcome.flip.case):<34} {outcome.verdict:<8} {outcome.word}"
               for outcome in outcomes]
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -2,7 +2,7 @@
 
 `adder4` is a dual-rail 4-bit ripple adder built twice, as copy A and copy B, whose output rails are joined through C-elements.
 A completion tree on the joined word drives `CD`, and an inverter drives the acknowledge `ACK`.
-The netlist `adder4.v` is structural Verilog of library cells, written by hand and never synthesised, so the two rails of a signal are never merged.
+The netlist `adder4.v` is structural Verilog of library cells and is never synthesised, so the two rails of a signal are never merged.
 
 Each copy has, for every bit N, two `ids_xor2_1` (`a_bitN_p` gives P = A xor B, `a_bitN_s` gives S = P xor CI) and one `ids_fac_1` (`a_bitN_c` gives CO = maj(A, B, CI)), and copy B is the same with the prefix `b_`.
 Both copies take the same input ports.
@@ -83,7 +83,7 @@ The flow's figures come from `make block` at 63d7318 (one thread on an 8-core ma
 | signoff `routed` | every row cell used as drawn, KLayout DRC with no violation, LVS, 36 s |
 
 `make hardening` measures the least distances on the routed block's GDS (`doc/reports/hardening.md`), and `tests/test_block.py` measures them again between the Activ of the listed instances and checks the tracks, the pins, the rows and the lists.
-The sign-off also judges the block as a cell of its own (`adder4`), whose LVS passes against `build/netlist/adder4.spice`, and whose extracted netlist gives the `upset` bench its nodes and the `completion` bench, run by hand, its circuit.
+The sign-off also judges the block as a cell of its own (`adder4`), whose LVS passes against `build/netlist/adder4.spice`, and whose extracted netlist gives the `upset` bench its nodes and the `completion`, `sag` and `upset_spice` benches, run by hand, their circuit.
 
 ## Limits
 

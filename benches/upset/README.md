@@ -89,20 +89,58 @@ The flagged words come from the completion tree, whose flip raises CD while a bi
 A flip of `cd_low`, `cd_s23` or `cd_s3co` is masked when the other branch of the tree still waits for the same bit.
 With `tests/faults/adder_second_copy_removed.patch` applied, the adder gives the control's figures, 162 wrong words.
 
+## Transistor-level bench
+
+`upset_spice.py` checks the logic level against the extracted routed adder (signoff's extraction of the block cell `adder4`) at tt.
+It takes one node of each of seven kinds and strikes it with 1 pC (a double exponential with 10 ps and 100 ps time constants), on the adder and on a control netlist, in a state that the logic level chose.
+
+| kind | node struck | logic-level model |
+|---|---|---|
+| propagate XOR2 minterm | storage net `qn_*` of an `ids_xor2_1` whose inputs are block inputs | state flip |
+| sum XOR2 minterm | storage net `qn_*` of an `ids_xor2_1` fed by a carry | state flip |
+| carry rail | storage net `zn_t` or `zn_f` of an `ids_fac_1` | state flip |
+| join | storage net `qn` of an `ids_c2s_1` join | output forced for 0.1 ns |
+| `ids_cd2_1` C-element | storage net `qn` | state flip |
+| `ids_cd2_1` OR output | `a_or` or `b_or` | net forced for 0.1 ns |
+| completion tree | storage net `qn` of an `ids_c2_1` | state flip |
+
+The logic level never finds a join or an OR output waiting for one input, because both are driven in every held state, so for these two kinds it forces the driven net to the other level for 0.1 ns in every held state with one output bit pending.
+For each kind the bench takes, in the order of the logic level's list, the first state whose class differs between the adder and the control, else the first that is not masked, else the first.
+
+The control netlist is the extracted adder in which every gate of a join device on copy B's rail is moved to copy A's rail.
+The bench counts the gates on each input of every join before moving them and stops if the two counts differ or are zero.
+
+Each run follows the logic level's handshake in ngspice, with the environment of `benches/adder/handshake.py` run through `d_cosim`:
+
+1. A 2 ns supply ramp with every input at spacer, then 1 ns.
+2. Every pair but the held one arrives at once, and the strike comes 5 ns later. The environment samples the output rails and CD there, and the bench stops if they differ from the logic level's held state or if the struck node is not on the side of VDD/2 that the strike pulls away from.
+3. The polarity follows the struck junction: a high node is pulled down through an n+ drain and a low one up through a p+ drain.
+4. The receiver takes the word 1 ns after CD rises, or the held pair is delivered after 20 ns. The class is decided as at the logic level (masked, wrong, flagged or stall), and `disagreements` counts the runs whose class differs from the logic level's.
+
+The shared strike hits the sum minterm of the table and the join of the rail that the minterm sets, with the same current at both nodes.
+It starts at 1 pC a node and bisects the charge on a log scale from 1 fC in 8 steps, and `shared_least_fc` is the least charge at each node that gives a wrong word.
+It is reported and not gated.
+
+| figure | meaning |
+|---|---|
+| `disagreements` | runs whose word class differs from the logic level's |
+| `runs` | strikes run, seven on the adder and seven on the control |
+| `shared_wrong_at_1pc` | 1 if the shared strike at 1 pC a node gives a wrong word |
+| `shared_least_fc` | least charge at each node of the shared strike that gives a wrong word, printed only when 1 pC does |
+| `shared_runs` | runs of the shared strike |
+| `seconds` | the time taken |
+
+The run folder holds `runs.md`, a table of every run with the logic level's class and the transistors' class.
+The bench stops with a message that names the node and the word when the extracted netlist lacks a struck net, when the environment or ngspice fails, when a word is taken without a CD edge in the waveform, or when the held state differs from the logic level's.
+
 ## Running
 
 ```
 build/venv/bin/python benches/upset/upset.py
+build/venv/bin/python benches/upset/upset_spice.py --corner tt
 ```
 
-The run folder is `$SIGNOFF_DIR`, or `build/upset/` by hand, and `--netlist` and `--groups` take another netlist or group list.
-
-```toml
-[[bench]]
-name = "upset"
-command = "build/venv/bin/python benches/upset/upset.py"
-no_corners = "a logic-level simulation in Icarus, which no process corner changes"
-```
-
-signoff 1.6c runs a command bench of a cell library only for a cell given by `cell`, at every corner, and only if the command reads that cell's extracted netlist.
-This bench measures the block and no cell, so its three spec rows and the fault `adder_second_copy_removed` stay in `signoff/pending`.
+The run folder is `$SIGNOFF_DIR`, or `build/upset/` and `build/upset_spice/` by hand, and `upset.py` takes another netlist or group list through `--netlist` and `--groups`.
+`upset_spice.py --report doc/reports/upset.md` also writes the report.
+`upset` is a `[[bench]]` of the block cell `adder4`, whose extracted netlist signoff gives it.
+`upset_spice` runs by hand only, because its 14 runs and the shared strike cost about half an hour of one core, which CI's budget on 2 cores does not hold.
