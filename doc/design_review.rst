@@ -70,12 +70,12 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - A supply sag to 1.5 V slows the logic only 2.6 times, and a count of operations cannot tell a stall from steady completion.
      - low-medium
      - VDD falls to 0.6 V and back, and the bench reports the lowest completing VDD, the longest gap, wrong results and operations after recovery.
-     - The ``sag`` mode of ``benches/adder/handshake.py`` is written and reports these figures. Run by hand at ss 125 C it completed an operation at every level down to 0.6 V (636 ns for the word at 0.6 V), with no wrong result, no illegal sample and one operation after recovery, in 1,302 s on one core. At ss -40 C the word at 0.7 V completed in 1,568 ns, but CD did not fall within 2 us after the spacer (55 minutes on one core). That run's environment then presented the 0.6 V word while CD was still high and took a spacer word; the environment now holds a word back while CD is high. It is not a sign-off bench yet, because its two runs do not fit CI's budget, and its rows stay in ``signoff/pending``.
+     - The ``sag`` mode of ``benches/adder/handshake.py`` reports these figures. Run by hand on the extracted routed adder with a largest step of 0.3 ns, it completed an operation at every level down to 0.6 V at ss 125 C (646 s on one core) and down to 0.7 V at ss -40 C (2,282 s), each with no wrong result, no illegal sample and one operation after recovery. At ss -40 C the word at 0.7 V took 1,568 ns, CD then did not fall within 2 us, and the 0.6 V word was held back, so the run shows two stalls and a longest gap of 4,025 ns. Runs at 0.1 ns gave the same levels and counts in 1,302 s and 4,102 s (``benches/adder/README.md``). It is not a sign-off bench, because its two runs take about 49 minutes of one core and CI without it took 3,249 s on 2 cores at 06ed432, and its rows stay in ``signoff/pending``.
    * - S1
      - In the adder, S0's minterm C(P0_F, CI_T) holds 0 while the carry-in is still spacer and every other output is valid. One strike flips it, S0_T rises, CD rises, and the user takes S0 = 1 before the carry-in arrives as 0.
      - high
      - The adder is built as two copies of the dual-rail datapath, and each output rail is joined through an ``ids_c2s_1``, so a flip in one copy waits for the other copy to agree. The joins and the completion tree form a third row group, HR.COPY (10 um) from each copy. The receiver takes only words in which every bit holds exactly one rail high.
-     - The ``upset`` bench (``benches/upset/``) flips 45 state nodes of copy A and the completion tree in 1,781 held states and gives no wrong word on the adder (``upset_wrong``) and 162 on the control netlist without the second copy (``upset_control_caught``). ``tests/test_upset.py`` plays this case itself, a wrong word on the control and a masked one on the adder. With the fault ``adder_second_copy_removed`` planted by hand the adder gives 162 wrong words. The bench runs in the sign-off for the block ``adder4``, which the configuration lists as a block cell, and checks that every struck node of the models is a net of the block's extracted netlist. ``signoff sim`` gave the same figures at tt and ss on the working tree of the commit that added the bench entry.
+     - The ``upset`` bench (``benches/upset/``) flips 45 state nodes of copy A and the completion tree in 1,781 held states and gives no wrong word on the adder (``upset_wrong``) and 162 on the control netlist without the second copy (``upset_control_caught``). ``tests/test_upset.py`` plays this case itself, a wrong word on the control and a masked one on the adder. With the fault ``adder_second_copy_removed`` planted by hand the adder gives 162 wrong words. The bench runs in the sign-off for the block ``adder4``, which the configuration lists as a block cell, and checks that every struck node of the models is a net of the block's extracted netlist. ``signoff sim`` gave the same figures at tt and ss on the working tree of the commit that added the bench entry. ``upset_spice`` strikes one node of each of seven kinds with 1 pC on the extracted adder and on the control, in states the logic level chose, and every one of the 14 runs gave the logic level's class, among them a wrong word on the control and a masked one on the adder for C(P0_F, CI_T) (by hand at tt, ``doc/reports/upset.md``). It is not in the sign-off because of the budget (R13).
    * - S2
      - The ``sequences`` and ``completion`` benches compared outputs only when all inputs were data or all were spacer, so a C-element that loses its 1 when one input returns to spacer (acting as an AND) passed both, and CD could fall while a sum bit still held data.
      - high
@@ -90,12 +90,12 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - With the joins in rows that abut the copies, a join drain and a copy drain across a shared rail are 1.16 um apart. One strike that charges copy A's C(P0_F, CI_T) and join S0_T together flips both, and CD rises on a valid wrong word (from 109 fC on the join at ss in the review's stand-in decks).
      - high
      - The joins and the completion tree form a third row group, at least HR.COPY (10 um) of Activ from each copy, with tap or fill rows between. The block's hardening run checks HR.COPY between the three groups.
-     - The placement puts copy A, the joins with the completion tree, and copy B in three row groups with two rows of ``ids_tap_1`` between each two, and the two joins of each output with three taps between them. ``make hardening`` applies HR.COPY between the Activ of every two groups of the routed block and measures 15.660 um (``doc/reports/hardening.md``), and ``tests/test_hardening.py`` runs two groups at exactly 10.00 um (no marker) and at 9.99 um (one marker). The fault ``join_beside_copy`` moves one join into copy A's top row and must fail ``make hardening`` with HR.COPY. The shared strike of ``upset_spice`` is not built yet and is held open in ``signoff/pending``.
+     - The placement puts copy A, the joins with the completion tree, and copy B in three row groups with two rows of ``ids_tap_1`` between each two, and the two joins of each output with three taps between them. ``make hardening`` applies HR.COPY between the Activ of every two groups of the routed block and measures 15.660 um (``doc/reports/hardening.md``), and ``tests/test_hardening.py`` runs two groups at exactly 10.00 um (no marker) and at 9.99 um (one marker). The fault ``join_beside_copy`` moves one join into copy A's top row and must fail ``make hardening`` with HR.COPY. The shared strike of ``upset_spice`` (``--shared``, by hand at tt, ``doc/reports/upset.md``) strikes copy A's C(P0_F, CI_T) and join S0_T together with A0 = B0 = 0 and CI held back, and gives a wrong word from 132.2 fC at each node, against 141 fC on the join in the review's stand-in. It is reported and not gated.
    * - R13
      - A 1,480-device stand-in of the duplicated adder takes 34.5 s to 41.8 s for 20 ns, so transistor-level strikes, sag over every word and completion over every operand pair came to 106 to 116 minutes on 2 cores.
      - high
      - The upset question is answered at the logic level in Icarus, and the transistors are struck only for one node of each kind (``upset_spice``). ``completion`` runs a fixed list of 16 words, ``sag`` runs at ss alone with one operation a level, ``sequences`` runs one session for each cell and corner, and ngspice uses KLU.
-     - The ``upset`` bench runs 1,781 flips and their control in about 2 s. The ``completion`` bench took 532 s at tt and 521 s at ss on the extracted routed adder (1,398 devices, about 7,650 capacitors) with ``signoff sim`` on a loaded 8-core machine, at about 0.1 s a time step, so it costs about 17 core-minutes, not 12. With it, CI on 2 cores took 3,731 s at 6795dfd, over the 60 minutes, with the tests and the sign-off already side by side, so the bench runs by hand only and its rows are pending with its figures. ``sag`` is run by hand too, and ``upset_spice`` is not built yet.
+     - The ``upset`` bench runs 1,781 flips and their control in about 2 s. On the extracted routed adder (1,398 devices, about 7,650 capacitors) a time point costs about 0.12 s, because each Newton iteration spends about 19 ms loading the PSP devices (ngspice ``rusage`` of a one-word run). The ``completion`` bench took 532 s at tt and 521 s at ss with ``signoff sim``, ``upset_spice`` about 13 core-minutes for its 14 strikes and 7 more for the shared strike, and ``sag`` about 49 core-minutes. CI on 2 cores took 3,731 s at 6795dfd with ``completion`` in the sign-off, and 3,249 s at 06ed432 without it (tools 17 s, build 813 s, tests and sign-off side by side 2,419 s, on cores 0 and 1 with other runs on the rest of the machine). The three benches therefore run by hand, and their rows are pending with their figures and times. A largest step of 50 ps in ``qcrit_xor2`` saved 22 % (415 s against 532 s at tt) and moved the least charge by one bisection step, so it was not taken.
    * - R14
      - Struck at 3 ns with the carry-in delivered at 5 ns, the carry-in arrived before the word was taken, so the bit read 11 and was only flagged. The control without the second copy then gave no wrong word, and the fault would go uncaught. The stall limit was given three ways.
      - medium

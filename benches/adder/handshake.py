@@ -36,6 +36,10 @@ STALL = 2000.0  # ns without a CD edge before the next level
 SLEW = 0.1  # ns, input rails, 20 to 80 %
 LOAD = "8f"  # on every output rail and on CD
 MAX_STEP = 0.1  # ns
+# The staircase spends microseconds below 1 V, where a 0.3 ns step gave the
+# same figures as 0.1 ns in half the time; 1 ns stopped in the first ramp at
+# ss -40 C with "timestep too small".
+SAG_MAX_STEP = 0.3  # ns
 OPTIONS = ".options klu trtol=1"
 
 
@@ -412,7 +416,7 @@ def completion(folder, netlist, header, vdd):
 
 
 def sag(folder, netlist, header):
-    log, waves = run(folder, netlist, header, environment(SAG_WORDS, SAG_LEVELS))
+    log, waves = run(folder, netlist, header, environment(SAG_WORDS, SAG_LEVELS), max_step=SAG_MAX_STEP)
     operations = read_log(log, len(SAG_WORDS))
     return sag_figures(operations, SAG_WORDS, SAG_LEVELS, waves["time"][-1]) | {"illegal_samples": illegal_samples(waves)}
 

@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 from collections import Counter
@@ -382,7 +383,7 @@ def workers():
     return max(1, min(4, len(os.sched_getaffinity(0))))
 
 
-def bench(folder, netlist, header, shared=True):
+def bench(folder, netlist, header, shared=False):
     began = time.monotonic()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -473,11 +474,26 @@ def table(runs):
     return "\n".join(lines)
 
 
-def report(result, corner):
+def revision():
+    """The commit of the working tree, marked when tracked files differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True)
+    except FileNotFoundError:
+        return "an unknown commit"
+    if commit.returncode != 0:
+        return "an unknown commit"
+    return commit.stdout.strip() + (" with changes" if changed.stdout.strip() else "")
+
+
+def report(result, corner, netlist):
     """The upset report: the logic level's counts by kind, the strikes and the shared strike."""
+    netlist = Path(netlist).resolve()
+    netlist = netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist
     lines = ["# Upset of the step-3 adder", "",
-             f"Written by `benches/upset/upset_spice.py` from one run at {corner} on the extracted routed adder, "
-             f"in {result.seconds:.0f} s.", "",
+             f"Written by `benches/upset/upset_spice.py --shared --report` at {revision()}, from one run at {corner} "
+             f"on the extracted routed adder `{netlist}`, in {result.seconds:.0f} s.", "",
              "## Logic level", "",
              "Every flip of the logic level's held states (state nodes) and every pulse of a driven net, by kind.", "",
              "| kind | flips | adder: " + ", ".join(CLASSES) + " | control: " + ", ".join(CLASSES) + " |",
@@ -507,7 +523,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="a corner of char/cells.py, for a run by hand")
     parser.add_argument("--netlist", default=str(upset.EXTRACTED), help="the extracted block, for a run by hand")
     parser.add_argument("--folder", help="default: $SIGNOFF_DIR, or build/upset_spice by hand")
-    parser.add_argument("--no-shared", action="store_true", help="leave out the shared strike")
+    parser.add_argument("--shared", action="store_true", help="also run the shared strike, for the report")
     parser.add_argument("--report", help="also write the report here, for doc/reports/upset.md")
     args = parser.parse_args(argv)
     try:
@@ -522,11 +538,11 @@ def main(argv=None):
             folder, corner = Path(args.folder or os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "?")
         if not netlist.is_file():
             raise SpiceUpsetError(f"there is no extracted netlist {netlist}")
-        result = bench(folder, netlist, header, not args.no_shared)
+        result = bench(folder, netlist, header, args.shared)
     except (SpiceUpsetError, HandshakeError, OSError) as error:
         print(f"upset_spice: {error}", file=sys.stderr)
         return 1
-    text = report(result, corner)
+    text = report(result, corner, netlist)
     (folder / "upset.md").write_text(text)
     if args.report:
         Path(args.report).write_text(text)

@@ -23,4 +23,15 @@ The `completion` bench, which runs by hand only because it costs about 17 core-m
 
 The `sag` mode runs one word at each step of the supply staircase (3.3, 1.5, 1.2, 1.0, 0.9, 0.8, 0.7 and 0.6 V, then 3.3 V), with 10 ns ramps between levels, and moves to the next level once the operation is done or a CD edge has not come within 2 us.
 It prints `lowest_vdd_v` (the lowest level at which a word was taken with every bit valid), `longest_gap_ns` (the longest time between two taken words, from the first word's presentation to the end of the run), `wrong_results`, `illegal_samples` and `resumed` (words taken back above 3.0 V after the lowest level).
-At ss 125 C it took 1,302 s on one core, most of it below 1 V where one operation takes hundreds of ns, so it is not in the sign-off yet.
+The staircase runs with a largest time step of 0.3 ns, not the 0.1 ns of the other modes, because it spends microseconds below 1 V.
+We ran it by hand at both temperatures on the extracted routed adder, at 0.3 ns with the script of 06ed432 (ss -40 C) and of acc29f9 (ss 125 C), whose environments are the same, on the extraction of 06ed432, and at 0.1 ns with the script before d9c1057 (ss 125 C, where no word was held back) and of d9c1057 (ss -40 C).
+
+| corner | `lowest_vdd_v` | `longest_gap_ns` | wrong | illegal | `resumed` | completed | stalls | one core, 0.3 ns | one core, 0.1 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| ss 125 C | 0.6 | 870.9 | 0 | 0 | 1 | 9 of 9 | 0 | 646 s | 1,302 s |
+| ss -40 C | 0.7 | 4,024.8 | 0 | 0 | 1 | 8 of 9 | 2 | 2,282 s | 4,102 s |
+
+The two steps gave the same levels and counts, and gaps within 0.5 ns.
+At ss -40 C the word at 0.7 V completed in 1,568 ns, CD then did not fall within 2 us, and the 0.6 V word was held back because CD was still high.
+A largest step of 1 ns stopped in the first ramp at ss -40 C with "timestep too small".
+The two runs take about 49 minutes of one core, which CI's budget on 2 cores does not hold, so `sag` is not in the sign-off.

@@ -117,15 +117,15 @@ Each run follows the logic level's handshake in ngspice, with the environment of
 3. The polarity follows the struck junction: a high node is pulled down through an n+ drain and a low one up through a p+ drain.
 4. The receiver takes the word 1 ns after CD rises, or the held pair is delivered after 20 ns. The class is decided as at the logic level (masked, wrong, flagged or stall), and `disagreements` counts the runs whose class differs from the logic level's.
 
-The shared strike hits the sum minterm of the table and the join of the rail that the minterm sets, with the same current at both nodes.
-It starts at 1 pC a node and bisects the charge on a log scale from 1 fC in 8 steps, and `shared_least_fc` is the least charge at each node that gives a wrong word.
-It is reported and not gated.
+With `--shared`, the bench also strikes the sum minterm of the table and the join of the rail that the minterm sets, with the same current at both nodes.
+This shared strike starts at 1 pC a node and bisects the charge on a log scale from 1 fC in 8 steps, and `shared_least_fc` is the least charge at each node that gives a wrong word.
+It is reported in `doc/reports/upset.md` and not gated.
 
 | figure | meaning |
 |---|---|
 | `disagreements` | runs whose word class differs from the logic level's |
 | `runs` | strikes run, seven on the adder and seven on the control |
-| `shared_wrong_at_1pc` | 1 if the shared strike at 1 pC a node gives a wrong word |
+| `shared_wrong_at_1pc` | 1 if the shared strike at 1 pC a node gives a wrong word (with `--shared`) |
 | `shared_least_fc` | least charge at each node of the shared strike that gives a wrong word, printed only when 1 pC does |
 | `shared_runs` | runs of the shared strike |
 | `seconds` | the time taken |
@@ -141,6 +141,6 @@ build/venv/bin/python benches/upset/upset_spice.py --corner tt
 ```
 
 The run folder is `$SIGNOFF_DIR`, or `build/upset/` and `build/upset_spice/` by hand, and `upset.py` takes another netlist or group list through `--netlist` and `--groups`.
-`upset_spice.py --report doc/reports/upset.md` also writes the report.
+`upset_spice.py --corner tt --shared --report doc/reports/upset.md` also runs the shared strike and writes the report.
 `upset` is a `[[bench]]` of the block cell `adder4`, whose extracted netlist signoff gives it.
 `upset_spice` runs by hand only, because its 14 runs and the shared strike cost about half an hour of one core, which CI's budget on 2 cores does not hold.
