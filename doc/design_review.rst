@@ -75,7 +75,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - In the adder, S0's minterm C(P0_F, CI_T) holds 0 while the carry-in is still spacer and every other output is valid. One strike flips it, S0_T rises, CD rises, and the user takes S0 = 1 before the carry-in arrives as 0.
      - high
      - The adder is built as two copies of the dual-rail datapath, and each output rail is joined through an ``ids_c2s_1``, so a flip in one copy waits for the other copy to agree. The joins and the completion tree form a third row group, HR.COPY (10 um) from each copy. The receiver takes only words in which every bit holds exactly one rail high.
-     - The ``upset`` bench (``benches/upset/``) flips 45 state nodes of copy A and the completion tree in 1,781 held states and gives no wrong word on the adder (``upset_wrong``) and 162 on the control netlist without the second copy (``upset_control_caught``). ``tests/test_upset.py`` plays this case itself, a wrong word on the control and a masked one on the adder. With the fault ``adder_second_copy_removed`` planted by hand the adder gives 162 wrong words. The bench runs in the sign-off for the block ``adder4``, which the configuration lists as a block cell, and checks that every struck node of the models is a net of the block's extracted netlist. ``signoff sim`` gave the same figures at tt and ss on the working tree of the commit that added the bench entry. ``upset_spice`` strikes one node of each of seven kinds with 1 pC on the extracted adder and on the control, in states the logic level chose, and every one of the 14 runs gave the logic level's class, among them a wrong word on the control and a masked one on the adder for C(P0_F, CI_T) (by hand at tt, ``doc/reports/upset.md``). It is not in the sign-off because of the budget (R13).
+     - The ``upset`` bench (``benches/upset/``) flips 45 state nodes of copy A and the completion tree in 1,781 held states and gives no wrong word on the adder (``upset_wrong``) and 162 on the control netlist without the second copy (``upset_control_caught``). ``tests/test_upset.py`` plays this case itself, a wrong word on the control and a masked one on the adder. With the fault ``adder_second_copy_removed`` planted by hand the adder gives 162 wrong words. The bench runs in the sign-off for the block ``adder4``, which the configuration lists as a block cell, and checks that every struck node of the models is a net of the block's extracted netlist. ``signoff sim`` gave the same figures at tt and ss on the working tree of the commit that added the bench entry. ``upset_spice`` strikes one node of each of seven kinds with 1 pC on the extracted adder and on the control, in states the logic level chose, and every one of the 14 runs gave the logic level's class, among them a wrong word on the control and a masked one on the adder for C(P0_F, CI_T) (by hand at tt, ``doc/reports/upset.md``). ``upset_spice`` runs in the sign-off at tt (``signoff sim`` at 3c7ad02 gave 0 disagreements in 14 runs, 214 s with 4 workers), and the shared strike runs by hand.
    * - S2
      - The ``sequences`` and ``completion`` benches compared outputs only when all inputs were data or all were spacer, so a C-element that loses its 1 when one input returns to spacer (acting as an AND) passed both, and CD could fall while a sum bit still held data.
      - high
@@ -95,7 +95,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - A 1,480-device stand-in of the duplicated adder takes 34.5 s to 41.8 s for 20 ns, so transistor-level strikes, sag over every word and completion over every operand pair came to 106 to 116 minutes on 2 cores.
      - high
      - The upset question is answered at the logic level in Icarus, and the transistors are struck only for one node of each kind (``upset_spice``). ``completion`` runs a fixed list of 16 words, ``sag`` runs at ss alone with one operation a level, ``sequences`` runs one session for each cell and corner, and ngspice uses KLU.
-     - The ``upset`` bench runs 1,781 flips and their control in about 2 s. On the extracted routed adder (1,398 devices, about 7,650 capacitors) a time point costs about 0.12 s, because each Newton iteration spends about 19 ms loading the PSP devices (ngspice ``rusage`` of a one-word run). The ``completion`` bench took 532 s at tt and 521 s at ss with ``signoff sim``, ``upset_spice`` about 13 core-minutes for its 14 strikes and 7 more for the shared strike, and ``sag`` about 49 core-minutes. CI on 2 cores took 3,731 s at 6795dfd with ``completion`` in the sign-off, and 3,249 s at 06ed432 without it (tools 17 s, build 813 s, tests and sign-off side by side 2,419 s, on cores 0 and 1 with other runs on the rest of the machine). The three benches therefore run by hand, and their rows are pending with their figures and times. A largest step of 50 ps in ``qcrit_xor2`` saved 22 % (415 s against 532 s at tt) and moved the least charge by one bisection step, so it was not taken.
+     - The ``upset`` bench runs 1,781 flips and their control in about 2 s. On the extracted routed adder (1,398 devices, about 7,650 capacitors) a time point costs about 0.12 s, because each Newton iteration spends about 19 ms loading the PSP devices (ngspice ``rusage`` of a one-word run). The ``completion`` bench took 532 s at tt and 521 s at ss with ``signoff sim``, ``upset_spice`` about 13 core-minutes for its 14 strikes and 7 more for the shared strike, and ``sag`` about 49 core-minutes. CI on 2 cores took 3,731 s at 6795dfd with ``completion`` in the sign-off, and 3,249 s at 06ed432 without it (tools 17 s, build 813 s, tests and sign-off side by side 2,419 s, on cores 0 and 1 with other runs on the rest of the machine). The switching test of ``ids_fac_1`` then moved from a 200 ps to a 1 ns largest step, which read every level within 0.11 mV and the supply current within 0.75 nA at all 22 points in a quarter of the time (about 8 core-minutes less), and ``upset_spice`` without the shared strike went into the sign-off. ``completion`` and ``sag`` run by hand, and their rows are pending with their figures and times. A largest step of 50 ps in ``qcrit_xor2`` saved 22 % (415 s against 532 s at tt) and moved the least charge by one bisection step, so it was not taken.
    * - R14
      - Struck at 3 ns with the carry-in delivered at 5 ns, the carry-in arrived before the word was taken, so the bit read 11 and was only flagged. The control without the second copy then gave no wrong word, and the fault would go uncaught. The stall limit was given three ways.
      - medium

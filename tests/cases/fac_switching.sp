@@ -1,6 +1,7 @@
 * TH23 carry of ids_fac_1 at one corner, temperature and supply: set, hold and reset of both rails
 * The test fills in SECTION, TEMP and VDD. Each change has 100 ns, and both outputs and the
-* supply current are read in the last 10 ns of it.
+* supply current are read in the last 10 ns of it. The largest step is 1 ns, which read the levels
+* within 0.11 mV and the current within 0.75 nA of a 200 ps step at all 22 points, in a quarter of the time.
 .lib cornerMOShv.lib SECTION
 .include ids_fac_1.spice
 .temp TEMP
@@ -16,7 +17,7 @@ x1 a_t a_f b_t b_f ci_t ci_f co_t co_f vdd 0 ids_fac_1
 cco_t co_t 0 8f
 cco_f co_f 0 8f
 .control
-tran 10p 4900n 0 200p
+tran 10p 4900n 0 1n
 meas tran s01_a_t_up_t find v(co_t) at=199n
 meas tran s01_a_t_up_f find v(co_f) at=199n
 meas tran s01_a_t_up_idd avg i(vdd) from=190n to=199n

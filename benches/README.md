@@ -11,7 +11,7 @@ Each bench runs ngspice or Icarus on the extracted netlists or models and prints
 | `sequences_CELL`, every spacer-data-spacer sequence against the Verilog model | `sequences/` | `sequences_xor2`, `sequences_fac` and `sequences_cd2` run in the sign-off |
 | `upset`, one flipped state node of the adder at the logic level | `upset/` | runs in the sign-off for the block `adder4`, whose extracted netlist gives the net of each struck node |
 | `completion`, the routed adder in a four-phase handshake closed through CD | `adder/` | written and run by hand (`signoff sim`); out of the sign-off because of its cost |
-| `sag`, the same handshake down the supply staircase | `adder/` | written and run by hand; too long for CI as it stands |
-| `upset_spice` | | not written yet |
+| `sag`, the same handshake down the supply staircase | `adder/` | written and run by hand at ss -40 C and 125 C; out of the sign-off because of its cost |
+| `upset_spice`, 1 pC strikes on the extracted adder and its control against the logic level | `upset/` | runs in the sign-off at tt; its shared strike runs by hand for `doc/reports/upset.md` |
 
 `signoff/pending` lists each bench that the specification names and that does not pass yet.

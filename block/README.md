@@ -83,7 +83,7 @@ The flow's figures come from `make block` at 63d7318 (one thread on an 8-core ma
 | signoff `routed` | every row cell used as drawn, KLayout DRC with no violation, LVS, 36 s |
 
 `make hardening` measures the least distances on the routed block's GDS (`doc/reports/hardening.md`), and `tests/test_block.py` measures them again between the Activ of the listed instances and checks the tracks, the pins, the rows and the lists.
-The sign-off also judges the block as a cell of its own (`adder4`), whose LVS passes against `build/netlist/adder4.spice`, and whose extracted netlist gives the `upset` bench its nodes and the `completion`, `sag` and `upset_spice` benches, run by hand, their circuit.
+The sign-off also judges the block as a cell of its own (`adder4`), whose LVS passes against `build/netlist/adder4.spice`, and whose extracted netlist gives the `upset` bench its nodes, the `upset_spice` bench its circuit, and the `completion` and `sag` benches, run by hand, theirs.
 
 ## Limits
 

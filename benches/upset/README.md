@@ -142,5 +142,5 @@ build/venv/bin/python benches/upset/upset_spice.py --corner tt
 
 The run folder is `$SIGNOFF_DIR`, or `build/upset/` and `build/upset_spice/` by hand, and `upset.py` takes another netlist or group list through `--netlist` and `--groups`.
 `upset_spice.py --corner tt --shared --report doc/reports/upset.md` also runs the shared strike and writes the report.
-`upset` is a `[[bench]]` of the block cell `adder4`, whose extracted netlist signoff gives it.
-`upset_spice` runs by hand only, because its 14 runs and the shared strike cost about half an hour of one core, which CI's budget on 2 cores does not hold.
+`upset` and `upset_spice` are `[[bench]]` entries of the block cell `adder4`, whose extracted netlist signoff gives them, and `upset_spice` runs at tt alone.
+The sign-off leaves out the shared strike, whose nine runs cost about 7 core-minutes on top of the 14 strikes (about 13), so it runs by hand for the report.
