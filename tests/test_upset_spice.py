@@ -203,3 +203,21 @@ def test_missing_netlist_fails(tmp_path):
                            "--netlist", str(tmp_path / "none.spice"), "--folder", str(tmp_path)],
                           capture_output=True, text=True)
     assert done.returncode == 1 and "there is no extracted netlist" in done.stderr and "runs =" not in done.stdout
+
+
+# BAD INPUT
+def test_netlist_without_a_struck_net_fails(block, tmp_path):
+    chosen, _ = upset_spice.choose(block, tmp_path)
+    text = upset.EXTRACTED.read_text().replace("xa_bit0_p_qn_tf", "xa_bit0_p_gone")
+    with pytest.raises(SpiceUpsetError, match=r"node a_bit0_p\.minterm_tf, word A=0 B=0 CI=0 with CI last: .*"
+                                              r"no net xa_bit0_p_qn_tf"):
+        upset_spice.plan_strikes(chosen, text)
+
+
+def test_failed_run_names_the_node_and_word(tmp_path):
+    netlist = tmp_path / "adder4.spice"
+    netlist.write_text("* no block here\n")
+    held = upset.Held("0001010101", "0", {}, {})
+    with pytest.raises(SpiceUpsetError, match="join join_s0_t.Q, word A=0 B=0 CI=0 with CI last, adder: "):
+        upset_spice.strike_run(tmp_path / "run", netlist, "* tt\n.param vdd=3.3\n", CASE, held,
+                               [("xjoin_s0_t_qn", "down", 1e-12)], f"join join_s0_t.Q, {CASE}, adder")

@@ -74,7 +74,7 @@ The bench stops with a message that names the word or the node, and prints no fi
 
 ## Results
 
-From a run by hand on the step-3 adder, in about 1.2 s.
+From the sign-off of the CI run at 06ed432 on 2 cores (3.9 s at tt, the same figures at ss).
 
 | figure | adder | control |
 |---|---|---|
@@ -88,6 +88,10 @@ Every flip in copy A is masked on the adder, because the join of the flipped rai
 The flagged words come from the completion tree, whose flip raises CD while a bit is still spacer.
 A flip of `cd_low`, `cd_s23` or `cd_s3co` is masked when the other branch of the tree still waits for the same bit.
 With `tests/faults/adder_second_copy_removed.patch` applied, the adder gives the control's figures, 162 wrong words.
+
+`upset_spice` at tt, run by hand with `--shared` at 9bb8429 (`doc/reports/upset.md`, 541 s with 4 workers), gave the logic level's class in all 14 strikes.
+Copy A's sum minterm C(P0_F, CI_T), struck with A0 = B0 = 0 and CI held back, gives a masked word on the adder and a wrong word on the control, and the strikes on the join, the detector and the completion tree give flagged words on both.
+The shared strike of that minterm and join S0_T gives a wrong word from 132.2 fC at each node.
 
 ## Transistor-level bench
 
