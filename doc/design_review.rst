@@ -70,7 +70,7 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - A supply sag to 1.5 V slows the logic only 2.6 times, and a count of operations cannot tell a stall from steady completion.
      - low-medium
      - VDD falls to 0.6 V and back, and the bench reports the lowest completing VDD, the longest gap, wrong results and operations after recovery.
-     - The ``sag`` mode of ``benches/adder/handshake.py`` reports these figures. Run by hand on the extracted routed adder with a largest step of 0.3 ns, it completed an operation at every level down to 0.6 V at ss 125 C (646 s on one core) and down to 0.7 V at ss -40 C (2,282 s), each with no wrong result, no illegal sample and one operation after recovery. At ss -40 C the word at 0.7 V took 1,568 ns, CD then did not fall within 2 us, and the 0.6 V word was held back, so the run shows two stalls and a longest gap of 4,025 ns. Runs at 0.1 ns gave the same levels and counts in 1,302 s and 4,102 s (``benches/adder/README.md``). It is not a sign-off bench, because its two runs take about 49 minutes of one core and CI without it took 3,249 s on 2 cores at 06ed432, and its rows stay in ``signoff/pending``.
+     - The ``sag`` mode of ``benches/adder/handshake.py`` reports these figures. Run by hand on the extracted routed adder with a largest step of 0.3 ns, it completed an operation at every level down to 0.6 V at ss 125 C (646 s on one core) and down to 0.7 V at ss -40 C (2,282 s), each with no wrong result, no illegal sample and one operation after recovery. At ss -40 C the word at 0.7 V took 1,568 ns, CD then did not fall within 2 us, and the 0.6 V word was held back, so the run shows two stalls and a longest gap of 4,025 ns. Runs at 0.1 ns gave the same levels and counts in 1,302 s and 4,102 s (``benches/adder/README.md``). It is not a sign-off bench, because its two runs take about 49 minutes of one core and CI without it took 3,175 s on 2 cores at 83c28c7, and its rows stay in ``signoff/pending``.
    * - S1
      - In the adder, S0's minterm C(P0_F, CI_T) holds 0 while the carry-in is still spacer and every other output is valid. One strike flips it, S0_T rises, CD rises, and the user takes S0 = 1 before the carry-in arrives as 0.
      - high
@@ -90,12 +90,12 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - With the joins in rows that abut the copies, a join drain and a copy drain across a shared rail are 1.16 um apart. One strike that charges copy A's C(P0_F, CI_T) and join S0_T together flips both, and CD rises on a valid wrong word (from 109 fC on the join at ss in the review's stand-in decks).
      - high
      - The joins and the completion tree form a third row group, at least HR.COPY (10 um) of Activ from each copy, with tap or fill rows between. The block's hardening run checks HR.COPY between the three groups.
-     - The placement puts copy A, the joins with the completion tree, and copy B in three row groups with two rows of ``ids_tap_1`` between each two, and the two joins of each output with three taps between them. ``make hardening`` applies HR.COPY between the Activ of every two groups of the routed block and measures 15.660 um (``doc/reports/hardening.md``), and ``tests/test_hardening.py`` runs two groups at exactly 10.00 um (no marker) and at 9.99 um (one marker). The fault ``join_beside_copy`` moves one join into copy A's top row and must fail ``make hardening`` with HR.COPY. The shared strike of ``upset_spice`` (``--shared``, by hand at tt, ``doc/reports/upset.md``) strikes copy A's C(P0_F, CI_T) and join S0_T together with A0 = B0 = 0 and CI held back, and gives a wrong word from 132.2 fC at each node, against 141 fC on the join in the review's stand-in. It is reported and not gated.
+     - The placement puts copy A, the joins with the completion tree, and copy B in three row groups with two rows of ``ids_tap_1`` between each two, and the two joins of each output with three taps between them. ``make hardening`` applies HR.COPY between the Activ of every two groups of the routed block and measures 15.660 um (``doc/reports/hardening.md``), and ``tests/test_hardening.py`` runs two groups at exactly 10.00 um (no marker) and at 9.99 um (one marker). The fault ``join_beside_copy`` moves one join into copy A's top row and must fail ``make hardening`` with HR.COPY. The shared strike of ``upset_spice`` (``--shared``, by hand at tt, ``doc/reports/upset.md``) strikes copy A's C(P0_F, CI_T) and join S0_T together with A0 = B0 = 0 and CI held back, and gives a wrong word from 132.2 fC at each node (128.6 fC with the strike's rise paced by breakpoints), against 141 fC on the join with 1 pC on the copy in the review's stand-in. It is reported and not gated.
    * - R13
      - A 1,480-device stand-in of the duplicated adder takes 34.5 s to 41.8 s for 20 ns, so transistor-level strikes, sag over every word and completion over every operand pair came to 106 to 116 minutes on 2 cores.
      - high
      - The upset question is answered at the logic level in Icarus, and the transistors are struck only for one node of each kind (``upset_spice``). ``completion`` runs a fixed list of 16 words, ``sag`` runs at ss alone with one operation a level, ``sequences`` runs one session for each cell and corner, and ngspice uses KLU.
-     - The ``upset`` bench runs 1,781 flips and their control in about 2 s. On the extracted routed adder (1,398 devices, about 7,650 capacitors) a time point costs about 0.12 s, because each Newton iteration spends about 19 ms loading the PSP devices (ngspice ``rusage`` of a one-word run). The ``completion`` bench took 532 s at tt and 521 s at ss with ``signoff sim``, ``upset_spice`` about 13 core-minutes for its 14 strikes and 7 more for the shared strike, and ``sag`` about 49 core-minutes. CI on 2 cores took 3,731 s at 6795dfd with ``completion`` in the sign-off, and 3,249 s at 06ed432 without it (tools 17 s, build 813 s, tests and sign-off side by side 2,419 s, on cores 0 and 1 with other runs on the rest of the machine). The switching test of ``ids_fac_1`` then moved from a 200 ps to a 1 ns largest step, which read every level within 0.11 mV and the supply current within 0.75 nA at all 22 points in a quarter of the time (about 8 core-minutes less), and ``upset_spice`` without the shared strike went into the sign-off. ``completion`` and ``sag`` run by hand, and their rows are pending with their figures and times. A largest step of 50 ps in ``qcrit_xor2`` saved 22 % (415 s against 532 s at tt) and moved the least charge by one bisection step, so it was not taken.
+     - The ``upset`` bench runs 1,781 flips and their control in about 2 s. On the extracted routed adder (1,398 devices, about 7,650 capacitors) a time point costs about 0.12 s, because each Newton iteration spends about 19 ms loading the PSP devices (ngspice ``rusage`` of a one-word run). The ``completion`` bench took 532 s at tt and 521 s at ss with ``signoff sim``, ``upset_spice`` about 13 core-minutes for its 14 strikes and 7 more for the shared strike, and ``sag`` about 49 core-minutes. CI on 2 cores took 3,731 s at 6795dfd with ``completion`` in the sign-off, and 3,249 s at 06ed432 without it (tools 17 s, build 813 s, tests and sign-off side by side 2,419 s, on cores 0 and 1 with other runs on the rest of the machine). The switching test of ``ids_fac_1`` then moved from a 200 ps to a 1 ns largest step, which read every level within 0.11 mV and the supply current within 0.75 nA at all 22 points in a quarter of the time (about 8 core-minutes less), and ``upset_spice`` without the shared strike went into the sign-off. CI on 2 cores then took 3,175 s at 83c28c7 (tools 14 s, build 535 s, tests and sign-off side by side 2,626 s, with ``upset_spice`` 870 s at tt), the first 18 minutes beside a CI run on the other 6 cores. The same build took 813 s in the first of these runs and 535 s in the second, so the load on the other cores moves a 2-core time by minutes, and the margin under 60 minutes is about 7. ``completion`` and ``sag`` run by hand, and their rows are pending with their figures and times. A largest step of 50 ps in ``qcrit_xor2`` saved 22 % (415 s against 532 s at tt) and moved the least charge by one bisection step, so it was not taken.
    * - R14
      - Struck at 3 ns with the carry-in delivered at 5 ns, the carry-in arrived before the word was taken, so the bit read 11 and was only flagged. The control without the second copy then gave no wrong word, and the fault would go uncaught. The stall limit was given three ways.
      - medium

@@ -92,6 +92,8 @@ With `tests/faults/adder_second_copy_removed.patch` applied, the adder gives the
 `upset_spice` at tt, run by hand with `--shared` at 9bb8429 (`doc/reports/upset.md`, 541 s with 4 workers), gave the logic level's class in all 14 strikes.
 Copy A's sum minterm C(P0_F, CI_T), struck with A0 = B0 = 0 and CI held back, gives a masked word on the adder and a wrong word on the control, and the strikes on the join, the detector and the completion tree give flagged words on both.
 The shared strike of that minterm and join S0_T gives a wrong word from 132.2 fC at each node.
+With the strike's rise paced by 2.5 ps breakpoints, as in the critical-charge bench, the same bisection gave 128.6 fC (by hand at 603171f), one step lower, so the figure holds to about 3 %.
+The bench does not pace its strikes, because on the control a paced 1 pC strike of the propagate minterm stopped ngspice with "timestep too small".
 
 ## Transistor-level bench
 
