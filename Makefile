@@ -137,9 +137,17 @@ density: $(DENSITY_RUN)
 hardening:
 	$(PYTHON) rules/hardening.py $(GDS) --block build/block/adder4.gds --groups block/adder4_groups.txt
 
+# DENSITY TEST CASES
+DENSITY_CASES := $(addprefix build/density_cases/,fail.lyrdb fail.log pass.lyrdb pass.log runner.log \
+  garbled.lyrdb missing_rule.lyrdb no_rules.lyrdb)
+
+$(DENSITY_CASES) &: tests/cases/density/make_cases.py $(KIT_DRC)/run_drc.py $(KIT_DRC)/rule_decks/density.drc | $(PYTHON)
+	rm -rf build/density_cases && mkdir -p build/density_cases
+	$(PYTHON) tests/cases/density/make_cases.py --out build/density_cases
+
 # The density test reads the deck's run on the block, which is built here
 # without its verdict, so a failing density rule stops only make density.
-test: all $(DENSITY_RUN)
+test: all $(DENSITY_RUN) $(DENSITY_CASES)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) hardening
 

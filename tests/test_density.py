@@ -7,7 +7,7 @@ import density_report
 from density_report import DensityError, read_all
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "density"
+CASES = ROOT / "build" / "density_cases"  # written by tests/cases/density/make_cases.py in make test
 RUN = ROOT / "build" / "density"
 DECK = density_report.default_deck()
 
@@ -16,18 +16,26 @@ def statuses(results):
     return {result.rule.name: result.status for result in results}
 
 
+@pytest.fixture(autouse=True)
+def cases_built():
+    assert (CASES / "no_rules.lyrdb").is_file(), f"{CASES} holds no density cases (make test writes them)"
+
+
 def edited(tmp_path, name, old, new):
+    """A copy of a case with old replaced, old being a string or a pattern."""
     text = (CASES / name).read_text()
-    assert old in text
+    pattern = old if isinstance(old, re.Pattern) else re.compile(re.escape(old))
+    text, found = pattern.subn(new, text)
+    assert found
     path = tmp_path / name
-    path.write_text(text.replace(old, new))
+    path.write_text(text)
     return path
 
 
-def run_main(tmp_path, database, log, status):
+def run_main(tmp_path, database, log, status, runner_log=None):
     summary = tmp_path / "density.md"
     code = density_report.main(["--deck", str(DECK), "--database", str(database), "--log", str(log),
-                                "--runner-log", str(CASES / "runner.log"), "--runner-status", str(status),
+                                "--runner-log", str(runner_log or CASES / "runner.log"), "--runner-status", str(status),
                                 "--summary", str(summary)])
     return code, summary
 
@@ -101,7 +109,7 @@ def test_rule_not_run_fails(tmp_path):
 
 
 def test_unfinished_deck_fails(tmp_path):
-    log = edited(tmp_path, "pass.log", "KLayout DRC run for density table completed in 0.39 seconds", "")
+    log = edited(tmp_path, "pass.log", re.compile(r"KLayout DRC run for density table completed in [\d.]+ seconds"), "")
     with pytest.raises(DensityError, match="the deck did not finish"):
         read_all(DECK, CASES / "pass.lyrdb", log, 0)
 
@@ -137,12 +145,18 @@ def test_windows_on_a_small_layout_are_not_evaluated(tmp_path):
 
 # REPORT
 def test_report_of_passing_case(tmp_path):
-    code, summary = run_main(tmp_path, CASES / "pass.lyrdb", CASES / "pass.log", 0)
+    # The logs carry the times of the run that wrote them, so the test sets known ones.
+    log = edited(tmp_path, "pass.log", re.compile(r"completed in [\d.]+ seconds"), "completed in 0.82 seconds")
+    started = re.compile(r"^# Logfile created on \S+ \S+ \+0000", re.M)
+    log.write_text(started.sub("# Logfile created on 2026-12-20 07:58:45 +0000", log.read_text(), count=1))
+    runner_log = edited(tmp_path, "runner.log", re.compile(r"Total DRC Run time: [\d.]+ seconds"),
+                        "Total DRC Run time: 4.81 seconds")
+    code, summary = run_main(tmp_path, CASES / "pass.lyrdb", log, 0, runner_log)
     text = summary.read_text()
     assert code == 0
     assert "## Rules not met" not in text
-    assert "`make density` at " in text and "KLayout 0.30.8, 2026-12-20 12:42 +0000" in text
-    assert "The deck took 0.39 s on 1 thread, and the kit's runner 3.86 s in all." in text
+    assert "`make density` at " in text and "KLayout 0.30.8, 2026-12-20 07:58 +0000" in text
+    assert "The deck took 0.82 s on 1 thread, and the kit's runner 4.81 s in all." in text
 
 
 def test_report_of_failing_case(tmp_path, capsys):
