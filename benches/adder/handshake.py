@@ -90,6 +90,7 @@ class Environment:
     outputs: list  # input rails, supply levels and done
     levels: list  # V, of each supply level output
     bound: float  # ns, the longest run
+    ramp: float  # ns, of every supply change
 
 
 def environment(words, levels, ramp=RAMP, settle=SETTLE):
@@ -187,13 +188,13 @@ module environment ({", ".join(ENV_INPUTS + outputs)});
   end
 endmodule
 """
-    return Environment(text, outputs, list(levels), settle + len(words) * (2 * ramp + 2 * STALL + TAKE))
+    return Environment(text, outputs, list(levels), settle + len(words) * (2 * ramp + 2 * STALL + TAKE), ramp)
 
 
 # DECK
-def deck(header, env, ports, ramp=RAMP, max_step=MAX_STEP, extra=(), probes=()):
+def deck(header, env, ports, max_step=MAX_STEP, extra=(), probes=()):
     """The ngspice deck of one run: the supply follows the level outputs of
-    the environment with RAMP-long ramps, every input rail swings between 0
+    the environment with the environment's ramps, every input rail swings between 0
     and the supply, and the environment reads CD and the output rails against
     half the supply. extra lines go into the circuit, and probes are more
     nodes to write out."""
@@ -219,7 +220,7 @@ def deck(header, env, ports, ramp=RAMP, max_step=MAX_STEP, extra=(), probes=()):
     level_names = [f"level{index}" for index in range(len(env.levels))]
     lines.append(f"alevel [{' '.join(f'{name}_d' for name in level_names + ['done'])}] "
                  f"[{' '.join(f'{name}_v' for name in level_names + ['done'])}] ramp")
-    lines.append(f".model ramp dac_bridge(out_low=0 out_high=1 t_rise={ramp:g}n t_fall={ramp:g}n)")
+    lines.append(f".model ramp dac_bridge(out_low=0 out_high=1 t_rise={env.ramp:g}n t_fall={env.ramp:g}n)")
     lines += [f"b{name} {name} vss V = V({name}_v) * V(vdd)" for name in ENV_RAILS]
     lines += list(extra)
     written = " ".join(f"v({name})" for name in ["vdd"] + analog_in + list(probes))
@@ -230,7 +231,7 @@ def deck(header, env, ports, ramp=RAMP, max_step=MAX_STEP, extra=(), probes=()):
 
 
 # RUN
-def run(folder, netlist, header, env, ramp=RAMP, max_step=MAX_STEP, extra=(), probes=()):
+def run(folder, netlist, header, env, max_step=MAX_STEP, extra=(), probes=()):
     """Build and run one handshake on the extracted block; the environment's
     log lines and the waveforms as {name: array}."""
     folder = Path(folder)
@@ -244,7 +245,7 @@ def run(folder, netlist, header, env, ramp=RAMP, max_step=MAX_STEP, extra=(), pr
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise HandshakeError(f"iverilog failed on the environment: {compiled.stderr.strip()}")
-    (folder / "deck.sp").write_text(deck(header, env, ports, ramp, max_step, extra, probes))
+    (folder / "deck.sp").write_text(deck(header, env, ports, max_step, extra, probes))
     (folder / ".spiceinit").write_text(spice.spiceinit())
     environment_vars = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder.resolve())}
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -501,7 +502,7 @@ if __name__ == "__main__":
 def first_margin(folder, netlist, header, word, vdd, max_step, ramp=2.0, settle=1.0):
     """cd_margin_ns of one word after a short supply ramp, at the given
     largest time step in ns, to hold the bench's time step against a finer one."""
-    log, waves = run(folder, netlist, header, environment([word], [vdd], ramp, settle), ramp, max_step)
+    log, waves = run(folder, netlist, header, environment([word], [vdd], ramp, settle), max_step)
     operation = read_log(log, 1)[0]
     if operation.take is None:
         raise HandshakeError(f"word {word}: CD did not rise")

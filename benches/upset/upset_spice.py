@@ -260,7 +260,7 @@ module environment ({", ".join(handshake.ENV_INPUTS + outputs)});
 endmodule
 """
     bound = start + hold + 3 * stall + 4 * handshake.TAKE + 5.0
-    return handshake.Environment(text, outputs, [vdd], bound), start + hold
+    return handshake.Environment(text, outputs, [vdd], bound, RAMP), start + hold
 
 
 def strike_lines(strikes, moment):
@@ -313,7 +313,7 @@ def strike_run(folder, netlist, header, case, held, strikes, what, until_taken=F
     env, moment = strike_environment(case, vdd, until_taken)
     probes = sorted({net for net, _, _ in strikes})
     try:
-        log, waves = handshake.run(folder, netlist, header, env, RAMP, extra=strike_lines(strikes, moment),
+        log, waves = handshake.run(folder, netlist, header, env, extra=strike_lines(strikes, moment),
                                    probes=[f"xadder.{net}" for net in probes])
     except HandshakeError as error:
         raise SpiceUpsetError(f"{what}: {error}")
