@@ -4,6 +4,7 @@ Design review
 The plan of ``idle_spacer`` was reviewed before the cells were drawn, and the review gave findings R1 to R11.
 A second reading of the plan and the specification gave cases S1 to S3.
 S1 changed the plan to a duplicated adder whose output rails are joined through C-elements, and a review of that change gave R12 to R14.
+A later review gave R15 to R20, and only R15 has a row yet.
 Each row names the failing case, its severity, the fix, and the test or run that covers it.
 Where the part is not built yet, the row says so, and the part's pending row in ``signoff/pending`` stays open.
 
@@ -101,3 +102,8 @@ Where the part is not built yet, the row says so, and the part's pending row in 
      - medium
      - Each node is flipped only in states where every other output is already valid. The last rail is held back until the word has been taken at CD + 1 ns, or for 20 ns if CD does not rise. A stall is no CD within 20 ns of the last rail. The control must give at least one wrong word.
      - The ``upset`` bench holds the last rail back until CD + 1 ns or for 20 ns, counts a stall at 20 ns after the last rail, and flips a node only in held states with one pending bit. ``tests/test_upset.py`` checks that C(P0_T, CI_F) with A0 = 1, B0 = 0 and CI held back is not flipped, because S1 waits as well, and that the control gives wrong words. The spec rows and the fault ``adder_second_copy_removed`` run in the sign-off.
+   * - R15
+     - A strike moves CD while the outputs hold a word, and an environment acting on CD alone takes it again.
+     - high
+     - The block's interface rules.
+     - A transistor-level run at tt outside CI. The ``upset`` bench flips only waiting nodes.

@@ -2,7 +2,7 @@
 
 `idle_spacer` is a hardened cell library for self-timed dual-rail logic on IHP SG13G2.
 Every transistor is a thick-oxide `sg13_hv_nmos` or `sg13_hv_pmos` with L = 0.45 um, and the library runs at 3.3 V.
-Every NMOS lies in a closed ptap ring and every PMOS in a closed ntap ring, so a particle strike, a slow corner or a sagging supply shows up as a late or illegal code rather than a wrong result.
+Every NMOS lies in a closed ptap ring and every PMOS in a closed ntap ring, so a particle strike, a slow corner or a sagging supply shows up as a late or illegal code rather than a wrong result, in an environment that keeps the adder's interface rules (`block/README.md`).
 Dual-rail signals carry the suffixes `_T` and `_F`; both rails low is the spacer, exactly one high is data, and both high is illegal.
 
 Cells are drawn on one template, the site `ids_hv` of 0.48 um by 7.98 um (`doc/template.md`).

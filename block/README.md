@@ -19,6 +19,14 @@ Three `ids_cd2_1` (`cd_s01`, `cd_s23`, `cd_s3co`) watch the joined pairs (S0, S1
 | `ACK` | output | the inverse of `CD` |
 | `VDD`, `VSS` | supply | 3.3 V and ground |
 
+The sender and the receiver must keep the rules below, because `CD` alone is not enough.
+A strike on the completion tree or on `CD` can move `CD` while the outputs still hold the last word, and an environment that acts on `CD` alone then takes that word again.
+
+| side | action | allowed only when |
+|---|---|---|
+| receiver | takes a word | `CD` is high, every output bit holds exactly one rail high, and every output bit has read spacer since the word before |
+| sender | presents the next word | `CD` is low and every output bit reads spacer |
+
 No tie cell drives any rail, because C(x, 1) never resets and C(x, 0) never sets.
 
 ## Groups and rail pairs
